@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Figures of the delay bench: clock edge to the last output bit settled, bit spread and code check."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+NAMES = ["clk", "b0", "b1", "b2", "b3", "b4"]
+RUNS = ["delay_zero.txt", "delay_up.txt", "delay_down.txt"]
+# expected code of the sample taken at each clock edge, from the deck's input schedule
+EXPECTED = [15, 15, 16, 15, 0, 1, 0, 30, 31, 30]
+FIRST_JUDGED = 1                    # the first sample follows the operating point
+
+
+def cycle_figures(time, wave, vdd, expected):
+    """Valid time, bit spread and code of each sample; t_valid counts from the clock pin's edge."""
+    edges = measure.crossings(time, wave["clk"], vdd / 2, rising=True)
+    if edges.size < len(expected) + 1:
+        raise measure.MeasureError(f"{edges.size} clock edges, expected {len(expected) + 1}")
+    bits = [wave[f"b{j}"] for j in range(5)]
+    results = []
+    for index, code in enumerate(expected):
+        start, stop = edges[index], edges[index + 1]
+        read = stop - 0.02 * (stop - start)
+        measured = measure.codes_at(time, bits, [read], vdd)[0]
+        settle = []
+        for bit in bits:
+            moves = [t for rising in (True, False) for t in measure.crossings(time, bit, vdd / 2, rising)
+                     if start < t < stop]
+            if moves:
+                settle.append(max(moves) - start)
+        valid = max(settle) if settle else None
+        spread = max(settle) - min(settle) if len(settle) == 5 else None
+        results.append({"code": measured, "expected": code, "valid": valid, "spread": spread})
+    return results
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    worst_valid, worst_spread, errors = 0.0, 0.0, 0
+    for run in RUNS:
+        time, wave = measure.read_wrdata(folder / run, NAMES)
+        for result in cycle_figures(time, wave, vdd, EXPECTED)[FIRST_JUDGED:]:
+            errors += result["code"] != result["expected"]
+            if result["valid"] is not None:
+                worst_valid = max(worst_valid, result["valid"])
+            if result["spread"] is not None:
+                worst_spread = max(worst_spread, result["spread"])
+    if worst_valid == 0.0:
+        raise measure.MeasureError("no output bit moved")
+    print(f"t_valid_ns = {worst_valid * 1e9:.4f}")
+    print(f"bit_spread_ps = {worst_spread * 1e12:.2f}")
+    print(f"code_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"delay: {error}")

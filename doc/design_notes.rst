@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix.
+Figures are from schematic simulations at the corner named.
+
+Slice
+-----
+
+* The gate nodes float during evaluation and most of their capacitance is the pair's
+  gate-source capacitance, so they followed the tail down and the pair starved at T1.
+  We added an 18 fF MIM capacitor to VSS on each gate node and a matched CK-driven boost
+  capacitor that lifts both gates at the clock edge. The boost is common mode and lands
+  only on the isolated nodes.
+* With the clocked switch above the current source, a strong source pushed the tail into
+  triode (8 mV). The current source now sits on top and the switch below it.
+* A 0.42 um precharge PMOS left the integrating node that carries trim capacitors 180 mV
+  low at ss, which cancelled the trim. The precharge devices are now 2 um.
+* The cross-coupled NMOS with body effect started regenerating late, so they are lvt.
+* The sampling gates opened about 80 ps after CKS fell, through a NAND and an inverter,
+  that is during the CK edge. The boost and tail steps leaked through the half-open gate
+  into VIN (3.1 kohm) and into the tap (300 ohm) unequally, which gave -4 to -5 mV between
+  the conversion and calibration thresholds at T1. A series sampling gate on each gate node
+  is now driven straight from CKS, and the four mode gates sit behind it.
+* During tracking the pair charged the floating tail and the Cgs current put about 0.9 mV
+  on VIN but almost nothing on the stiff tap. A small NMOS from VBN now holds the tail.
+* Smaller sampling gates did not move the remaining T1 error (about -1.0 mV at ss), so it
+  is tracking lag and not channel charge. It is still open.
+* The trim step does not follow the bias current (doubling it moved the ss step from 1.51
+  to 1.49 mV). The step is the pair's weak-inversion I/gm times an effective dC/C that also
+  rises with temperature, so it spans 1.5 mV (ss, -20 C) to 3.8 mV (ff, 100 C). This needs
+  an architecture change and is listed in signoff/pending.
+
+Ladder and clock buffer
+-----------------------
+
+* With 0.8 pF per tap a kick on all 31 taps at once left 3 mV, settling in 2.4 ns, because
+  the ladder's slowest mode lasts several ns. Each tap now has about 2 pF of MIM.
+* The CKS NAND loaded the first node of the CK chain, so CKS led CK by only 14 ps. CKS now
+  has its own inverter off CLK and a larger NAND pull-up.
+* With gate delays alone the CKS lead spread from 59 to 115 ps across corners. A 3.8 kohm
+  poly resistor in the CK path, whose delay moves less than a gate's, gives 90 to 142 ps.
+* CKS rose 280 to 530 ps after CK fell because the CK sense inverter was too small. It was
+  enlarged together with the NAND's series pair.
+
+Encoder
+-------
+
+* The literal active-high tree (NOR one-hot lines, NOR first, two output inverters) has
+  seven levels and took 1.29 ns at ss, 0.96 ns after upsizing. The one-hot lines are now
+  active low (NAND of Q and the next QB), each tree runs NAND, NOR, NAND, NOR and ends in
+  one inverter, six levels and 0.79 ns. It is the same De Morgan form, mirrored.
+* A smaller one-hot gate to lighten the load on Q gave 112 ps of bit spread at ss, so the
+  one-hot NAND kept its size.
+
+Benches and co-simulation
+-------------------------
+
+* ngspice stopped with "realloc: can't allocate" on an XSPICE instance of about 400 nodes.
+  The output bridges of the logic are now one instance per channel.
+* The co-simulation stalled a few cycles after reset. ngspice's Icarus bridge places the
+  bits of a port wider than 32 bits wrongly (a 38-bit input vector put B on bits 1 to 5),
+  so registers took unknown values. Every port of the wrapper is now 31 bits or narrower,
+  and the wrapper reads an input that has not yet changed as 0.
+* The whole circuit drew no current from VDD. On an instance line of about 100 nodes or
+  more, ngspice replaces a node name that is also a parameter's name (vdd, vrefh, vrefl)
+  by the parameter's value, so the core's supply port was tied to a node called 1.8. The
+  benches name their supply and reference nodes supply, refh and refl, and so do the ports
+  of the tied-trim wrapper.
+* d_cosim does not survive a `reset` inside one ngspice session. The slice bench runs the
+  calibration and the threshold bisection as separate sessions with the same netlist order.
+  The mismatch draw is then the same: at seed 3 the tail and integrating-node voltages of
+  both slices agreed to ten digits between the two decks, and they differed at seed 4.
+* A vector made by `let` after a transient lives in that transient's plot and is lost with
+  the next one. The bisection's loop variables are made before the first transient.
+* `tran 10p` caps ngspice's time step at 10 ps and a whole-circuit run took tens of
+  minutes. The benches use a 50 ps maximum step and the delay bench 20 ps.

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. Each finding below
+is a failing case they worked through, with its severity, the fix that was taken into the
+architecture and the test or run that covers it. A second review of the plan added C1 to C3.
+"Later" marks a test that belongs to work not built yet; each such item is on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With a bare clocked tail the trim unit follows the tap overdrive, 4 to 6 times from
+       T1 at ss to T31 at ff, so no unit gives both range and residual.
+     - high
+     - Tail current source from a shared VBN, input pair in weak inversion.
+     - slice bench prints trim_step_mv at T1 and T31, row trim_step (2.0 to 3.0 mV) at tt,
+       ss and ff with 12 samples. The step still spreads with temperature (1.5 to 3.8 mV),
+       so the row is open. Tail headroom at T1, ss, -20 C was shown on the slice's design
+       bench (183 mV of vds above vdsat).
+   * - R2
+     - Conversion kickback of 31 gates into VIN through 100 ohm, invisible to calibration,
+       can lose code 31.
+     - high
+     - Each gate node is sampled through matched gates that open on CKS before CK rises.
+       The slice bench drives VIN through 3.1 kohm and 16 fF.
+     - slice bench prints cal_to_conversion_mv (row cal_to_conversion, 1 mV) at T1 and T31.
+       The adc bench checks the end codes with all 31 slices (codes_tt, codes_corners), and
+       the delay bench does the same with the trims tied.
+   * - R3
+     - The positive gate node carried two switches and the negative one, a systematic
+       offset of a few mV.
+     - medium
+     - An always-off equal gate on the negative node.
+     - The mean of offset_mv over the samples, printed with its sigma by the slice bench
+       (spec/values.csv of the run).
+   * - R4
+     - The first code flagged valid after calibration is random, because CAL falls inside
+       an evaluation.
+     - medium
+     - Break-before-make mux, CAL_DONE two cycles after CAL falls.
+     - adc bench run 1 converts the held input four more cycles, row post_cal_errors (0).
+   * - R5
+     - D and CKL had no path, so a bench would read B directly.
+     - medium
+     - rtl/latchtree_logic.sv holds the synchroniser, the search and the output register,
+       and the core exports CKL.
+     - The adc bench reads every code from D. The reset test of the logic is later.
+   * - R6
+     - The slow-corner delay had no margin, and trims at zero never time the heaviest node.
+     - medium
+     - Budgets of 0.55, 1.2 and 1.0 ns for clock buffer, StrongARM and encoder.
+     - delay bench with trims at 0, +15 and -15, rows delay_slow and delay_codes at ss,
+       -20 and 100 C.
+   * - R7
+     - Aperture spread along the ladder could take SNDR under 28 dB.
+     - medium
+     - CKS sets one sampling instant for every slice, the biased tail evens the windows.
+     - Later: the model's sampling instants from the clkbuf and slice runs, row sndr_model.
+   * - R8
+     - The residual bound left no room for noise or weight error.
+     - medium
+     - Unit 3.0 mV at most, 0.5 mV noise, 0.3 mV weight error at the top tap.
+     - The slice bench adds the .noise estimate as a seeded random source during the
+       search and prints residual_mv for every sample (row residual_offset).
+   * - R9
+     - The CI budget left out the planted faults.
+     - medium
+     - Mismatch rows at 12 samples, runs budgeted by cycle count, faults on short benches.
+     - CI prints its wall time; the README records it. The faults themselves are later.
+   * - R10
+     - NMOS trim switches cannot connect a node that starts at VDD.
+     - medium
+     - PMOS trim switches.
+     - trim_step_mv at both taps, as for R1.
+   * - C1
+     - The logic is clocked by CKL, which lags the CLK pin by 0.12 to 0.21 ns, while the
+       hold limits on Q and B count from CLK. A flow that takes them as input delays
+       overstates hold slack.
+     - medium
+     - CKL's delay is budgeted from the clock buffer's runs (0.12 ns at ff to 0.21 ns at
+       ss) and the flow is to take it as source latency from the CLK pin.
+     - Later: the flow's hold row. The figures come from benches/clkbuf_tb.sp.
+   * - C2
+     - No transistor bench slews VIN fast, so a sampling-switch lag near mid-range at ss can
+       cost about 0.8 dB of SNDR unseen.
+     - medium
+     - Measure the effective sampling instant with VIN slewing both ways at 55 mV/ns at
+       T1, T8, T16, T24 and T31, and use these in the model.
+     - Later, with the model.
+   * - C3
+     - The residual budget left out the 1 mV calibration-to-conversion shift, so the
+       offset in conversion could reach 4.8 mV with every sub-budget met.
+     - medium
+     - The shift is in the budget: unit 2.2 mV at most for a 4.0 mV worst case. The slice
+       bench measures residual_mv as the conversion threshold after calibration, so the
+       shift is inside the figure that the 4 mV row judges.
+     - slice bench, row residual_offset. The unit itself is still above 2.2 mV at tt and
+       ff, which is on signoff/pending with the trim step.

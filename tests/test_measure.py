@@ -1,0 +1,206 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import delay_post  # noqa: E402
+import measure  # noqa: E402
+import slice as slice_bench  # noqa: E402
+
+VDD = 1.8
+
+
+def square(time, toggles, start_high=False):
+    """0/VDD wave that changes level at each toggle time."""
+    flips = np.searchsorted(np.sort(toggles), time, side="right") % 2
+    high = flips.astype(bool) ^ start_high
+    return np.where(high, VDD, 0.0)
+
+
+# CODES
+def test_codes_read_least_significant_bit_first():
+    time = np.linspace(0, 1e-9, 11)
+    bits = [np.full_like(time, VDD)] + [np.zeros_like(time)] * 4
+    assert measure.codes_at(time, bits, [0.5e-9], VDD) == [1]
+    bits = [np.zeros_like(time)] * 4 + [np.full_like(time, VDD)]
+    assert measure.codes_at(time, bits, [0.5e-9], VDD) == [16]
+
+
+def test_undecided_level_fails():
+    time = np.linspace(0, 1e-9, 11)
+    bits = [np.full_like(time, 0.9)] + [np.zeros_like(time)] * 4
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, bits, [0.5e-9], VDD)
+
+
+def test_reading_outside_the_run_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.codes_at(time, [np.zeros_like(time)], [2e-9], VDD)
+
+
+def test_missing_codes():
+    assert measure.missing_codes(list(range(32))) == 0
+    assert measure.missing_codes([code for code in range(32) if code != 7]) == 1
+    assert measure.missing_codes([0, 0, 31]) == 30
+    with pytest.raises(measure.MeasureError):
+        measure.missing_codes([])
+
+
+def test_reversals_count_falls_only():
+    assert measure.code_reversals([0, 1, 1, 2, 3]) == 0
+    assert measure.code_reversals([0, 2, 1, 3]) == 1
+    assert measure.code_reversals([3, 2]) == 1
+    assert measure.code_reversals([2, 3]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.code_reversals([5])
+
+
+def test_ideal_code():
+    assert measure.ideal_code(1.01, 0.7, 1.3) == 16
+    assert measure.ideal_code(0.7, 0.7, 1.3) == 0
+    assert measure.ideal_code(0.72, 0.7, 1.3) == 1
+    assert measure.ideal_code(1.35, 0.7, 1.3) == 31
+
+
+# EDGES AND POWER
+def test_crossings_find_each_edge_and_its_direction():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = square(time, [1e-9, 3e-9])
+    rising = measure.crossings(time, wave, VDD / 2, rising=True)
+    falling = measure.crossings(time, wave, VDD / 2, rising=False)
+    assert rising.size == 1 and abs(rising[0] - 1e-9) < 2e-12
+    assert falling.size == 1 and abs(falling[0] - 3e-9) < 2e-12
+
+
+def test_edges_between_counts_rising_edges_in_the_window():
+    time = np.linspace(0, 40e-9, 40001)
+    clock = square(time, [k * 2e-9 for k in range(1, 20)])   # rises at 2, 6, 10 ... ns
+    assert measure.edges_between(time, clock, VDD, 0.0, 40e-9) == 10
+    assert measure.edges_between(time, clock, VDD, 5e-9, 14e-9) == 2
+    assert measure.edges_between(time, clock, VDD, 6.5e-9, 10e-9) == 1
+
+
+def test_first_rise_fails_without_an_edge():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(time, np.zeros_like(time), VDD)
+
+
+def test_average_power_sign_and_scale():
+    time = np.linspace(0, 10e-9, 101)
+    voltage = np.full_like(time, 1.8)
+    current = np.full_like(time, -1e-3)       # ngspice: current leaving the positive node
+    assert measure.average_power(time, voltage, current, 0, 10e-9) == pytest.approx(1.8e-3, rel=1e-6)
+    current = np.where(time < 5e-9, -2e-3, 0.0)
+    assert measure.average_power(time, voltage, current, 0, 10e-9) == pytest.approx(1.8e-3, rel=2e-2)
+    assert measure.average_power(time, voltage, -current, 0, 10e-9) == pytest.approx(-1.8e-3, rel=2e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, voltage, current, 0, 20e-9)
+
+
+# FILES
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 1 0 2\n1e-9 1.5 1e-9 2.5\n")
+    time, wave = measure.read_wrdata(path, ["a", "b"])
+    assert list(time) == [0, 1e-9]
+    assert list(wave["b"]) == [2, 2.5]
+
+
+def test_read_wrdata_rejects_garbled_or_missing(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1e-9 nonsense 1e-9 2.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(garbled, ["a", "b"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 1\n1e-9 1.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(short, ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+# DELAY BENCH
+def delay_waves(settle, codes):
+    """Clock with 4 ns period and bits that settle at the given times after each edge."""
+    time = np.linspace(0, 4e-9 * len(codes) + 1e-9, 20001)
+    clock = square(time, [t for k in range(len(codes) + 1) for t in (k * 4e-9 + 1e-12, k * 4e-9 + 2e-9)])
+    wave = {"clk": clock}
+    for bit in range(5):
+        toggles, level = [], 0
+        for index, code in enumerate(codes):
+            value = (code >> bit) & 1
+            if value != level:
+                toggles.append(index * 4e-9 + settle[bit])
+                level = value
+        wave[f"b{bit}"] = square(time, toggles)
+    return time, wave
+
+
+def test_delay_figures_take_the_last_bit():
+    settle = [2.0e-9, 2.1e-9, 2.2e-9, 2.3e-9, 2.5e-9]
+    time, wave = delay_waves(settle, [15, 16, 15])
+    results = delay_post.cycle_figures(time, wave, VDD, [15, 16, 15])
+    assert results[1]["code"] == 16
+    assert results[1]["valid"] == pytest.approx(2.5e-9, abs=5e-12)
+    assert results[1]["spread"] == pytest.approx(0.5e-9, abs=5e-12)
+
+
+def test_delay_figures_flag_a_wrong_code():
+    settle = [2.0e-9] * 5
+    time, wave = delay_waves(settle, [15, 16, 15])
+    results = delay_post.cycle_figures(time, wave, VDD, [15, 17, 15])
+    assert results[1]["code"] != results[1]["expected"]
+
+
+# SLICE BENCH
+def test_trim_codes_sign_and_channels():
+    tp = 5 << 0            # channel 1 raised by 5
+    tn = 9 << (4 * 30)     # channel 31 lowered by 9
+    codes = slice_bench.trim_codes(f"{tp:031x} {tn:031x}")
+    assert codes == {"a": 5, "b": -9}
+
+
+def test_trim_codes_reject_both_words_or_garbage():
+    with pytest.raises(measure.MeasureError):
+        slice_bench.trim_codes(f"{3:031x} {3:031x}")
+    with pytest.raises(measure.MeasureError):
+        slice_bench.trim_codes("123")
+
+
+# ADC BENCH
+def ramp_waves(codes, period=4e-9, latency=1):
+    """Clock and D bits where the code of the sample at edge n appears after edge n + latency."""
+    import adc
+    edges = [n * period for n in range(adc.RAMP_START_CYCLE + len(codes) + 4)]
+    time = np.linspace(0, edges[-1], 40001)
+    wave = {"clk": square(time, [t for e in edges[1:] for t in (e, e + period / 2)])}
+    for bit in range(5):
+        toggles, level = [], 0
+        for index, code in enumerate(codes):
+            value = (code >> bit) & 1
+            if value != level:
+                toggles.append((adc.RAMP_START_CYCLE + index + latency) * period + 0.6e-9)
+                level = value
+        wave[f"d{bit}"] = square(time, toggles)
+    return time, wave
+
+
+def test_ramp_codes_align_each_sample_with_its_code():
+    import adc
+    codes = [min(31, n // 2) for n in range(adc.RAMP_SAMPLES)]
+    time, wave = ramp_waves(codes)
+    sampled, read = adc.ramp_codes(time, wave, VDD, 4e-9)
+    assert read == codes
+    assert len(sampled) == adc.RAMP_SAMPLES
+
+
+def test_ramp_codes_see_a_late_register():
+    import adc
+    codes = [min(31, n // 2) for n in range(adc.RAMP_SAMPLES)]
+    time, wave = ramp_waves(codes, latency=2)
+    _, read = adc.ramp_codes(time, wave, VDD, 4e-9)
+    assert read != codes

@@ -1,0 +1,65 @@
+# latchtree
+
+latchtree is a 5-bit, 250 MS/s flash ADC hard macro on SKY130. It digitizes a scaled core
+supply for a droop monitor, so a missing or non-monotonic code is a functional failure.
+At power-up a successive-approximation search trims the offset of each of its 31 StrongARM
+comparators, and then the macro converts. The thermometer code is turned into binary by a
+fat tree encoder: two-input gates form a one-out-of-32 code, and one NAND/NOR tree per bit
+forms the binary code, with the same gate depth from every comparator to every output bit
+("Fat Tree Encoder Design for Ultra-High Speed Flash A/D Converters", D. Lee, J. Yoo,
+K. Choi and J. Ghaznavi, Sections 2 and 3).
+
+```
+ VREFH ─┬─ ladder (32 x res_high_po) ─┬─ VREFL          bias ──► VBN to every tail
+        T31 ...                      T1
+ VIN ───┴─ slice 31 ...     slice 1 ──┘     each slice: sampling input mux, StrongARM
+                                             with biased tail, trim caps, SR latch
+ Q/QB[31:1] ──► encoder (one-hot NANDs, 5 fat trees) ──► B[4:0] ──► logic ──► D[4:0]
+ CLK ──► clkbuf ──► CKS, CK to the slices, CKL to the logic
+ RST_N ──► logic: reset synchroniser, calibration search, output register
+            ──► CAL, TP/TN trim words to each slice, CAL_DONE
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | calibrates and converts the ramp at the typical corner, prints the figures and draws the transfer curve to build/transfer_tt.png |
+| `make test` | builds the logic's co-simulation, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending and the wall time |
+
+`make test` is what CI runs (.ci/run).
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and d_cosim (Icarus Verilog's libvvp), Icarus
+Verilog 13, Verilator, Yosys with read_slang, GNU make and Python 3 with numpy, pytest and
+matplotlib, and the SKY130 PDK in $PDK_ROOT. The sign-off is `signoff`. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on signoff/pending.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: ladder, bias, slice, encoder, clkbuf; latchtree.sp is the core (generated) |
+| rtl/ | latchtree_cal.sv (the search) and latchtree_logic.sv (synchroniser, search, output register) |
+| benches/ | adc.py, slice.py (command benches), delay.sp, block benches, the measurement code and the d_cosim wrapper |
+| scripts/ | the netlist generator and the transfer-curve plot |
+| signoff/ | latchtree.toml, the locked limits and signoff/pending |
+| tests/ | unit tests of the measurement code |
+| doc/ | design review table, design notes |
+
+cells/latchtree.sp, benches/cosim/logic.sp and benches/latchtree_tied.sp are written by
+scripts/gen_netlists.py, and `make` fails when they differ from what it writes.
+
+## Pending
+
+Everything that is not met or not built yet is listed, with its reason, in signoff/pending,
+which CI prints. In short: the slice layout (so every row on the extracted slice), the
+real-number model and its SNDR and agreement rows, the logic's self-checking bench, reset
+test and flow, the planted faults, and the trim step, which spreads from 1.5 mV (ss, cold)
+to 3.8 mV (ff, hot) against 2.0 to 3.0 mV.
