@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Whole-circuit bench: calibrate with VIN held, then convert a ramp with the codes that calibration left."""
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -23,21 +22,6 @@ SAVED = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(d0)", "v(d1)", "v(d2)", "v(d3)"
          "v(supply)", "i(vvdd)", "v(refh_src)", "i(vvrefh)", "v(refl_src)", "i(vvrefl)"]
 NAMES = ["clk", "rst_n", "cal_done", "d0", "d1", "d2", "d3", "d4",
          "vdd", "ivdd", "vrefh", "ivrefh", "vrefl", "ivrefl"]
-
-
-def environment():
-    try:
-        return {
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vrefl": float(os.environ["SIGNOFF_VREFL"]),
-            "vrefh": float(os.environ["SIGNOFF_VREFH"]),
-            "period": 1e3 / float(os.environ["SIGNOFF_FS_MHZ"]) * 1e-9,
-        }
-    except (KeyError, ValueError) as error:
-        sys.exit(f"adc: incomplete signoff environment: {error}")
 
 
 def deck(env, title, vin_source, rst_source, stop, output):
@@ -178,7 +162,7 @@ def ramp_codes(time, wave, vdd, period):
 
 
 def main():
-    env = environment()
+    env = spice.environment("adc")
     if not VVP.exists():
         sys.exit(f"adc: {VVP} is missing; run make first")
     cycles, errors, trims = calibrate(env)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Slice bench: two mismatched slices at T1 and T31 calibrated by the real search, then their thresholds."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -24,19 +23,6 @@ WINDOW = 0.04                       # bisection half-width around the expected t
 STEP_CODE = 15
 
 
-def environment():
-    try:
-        return {
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "period": 1e3 / float(os.environ["SIGNOFF_FS_MHZ"]) * 1e-9,
-        }
-    except (KeyError, ValueError) as error:
-        sys.exit(f"slice: incomplete signoff environment: {error}")
-
-
 def figures(log, names):
     values = {}
     for name in names:
@@ -48,14 +34,15 @@ def figures(log, names):
 
 
 # PROBE
-def probed_netlist(env, sigma):
+def probed_netlist(env):
     """A copy of the netlist with a probe in series with the slice's calibration gate.
 
     In calibration both gate nodes sample the tap, so the calibration-mode threshold can only
     be moved by a source in that path. It carries a DC shift for the bisection and, during the
     search, the comparator's input-referred noise: an estimate from .noise, because ngspice's
     devices are silent in transient. The noise value changes while CK is high, when the gate
-    nodes are isolated, so each decision samples one value.
+    nodes are isolated, so each decision samples one value. Both slices take the same noise
+    sequence.
     """
     text = Path(env["netlist"]).read_text()
     body = re.search(r"^\.subckt slice .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -65,13 +52,21 @@ def probed_netlist(env, sigma):
     patched, count = re.subn(r"^(Xtg_cal_[np] \S+ \S+) VTAP ", r"\1 vtap_probe ", slice_text, flags=re.MULTILINE)
     if count != 2:
         raise measure.MeasureError(f"expected the two devices of the calibration gate, found {count}")
-    period = env["period"]
-    probe = (f"Vprobe vtap_shift VTAP dc 0\n"
-             f"Vprobe_noise vtap_probe vtap_shift dc 0 trrandom(2 {period:.4e} {period / 4:.4e} {sigma:.4e} 0)\n")
+    probe = ("Vprobe vtap_shift VTAP dc 0\n"
+             "Eprobe_noise vtap_probe vtap_shift slice_noise 0 1\n")
     patched = re.sub(r"^\.ends", probe + ".ends", patched, flags=re.MULTILINE)
-    path = env["dir"] / f"probed_{sigma:.3e}.spice"
-    path.write_text(text.replace(slice_text, patched))
+    path = env["dir"] / "probed.spice"
+    path.write_text(".global slice_noise\n" + text.replace(slice_text, patched))
     return path
+
+
+def noise_source(env, sigma):
+    # The random source stands last in every deck: placed inside the slice it shifted the
+    # mismatch draws of the devices after it, so the calibration and the bisection decks
+    # simulated different samples.
+    period = env["period"]
+    return ("\n* NOISE ESTIMATE\n"
+            f"Vslice_noise slice_noise 0 dc 0 trrandom(2 {period:.4e} {period / 4:.4e} {sigma:.4e} 0)\n")
 
 
 # NOISE
@@ -131,7 +126,7 @@ def analog(env, netlist):
 
 
 # CALIBRATION
-def calibrate(env, netlist):
+def calibrate(env, netlist, sigma):
     period = env["period"]
     release = 2.3 * period
     stop = release + 48 * period
@@ -141,8 +136,9 @@ def calibrate(env, netlist):
         for k in range(1, 32):
             name = {1: "a", 31: "b"}.get(k)
             trims += [f"{word}{name}{j}" if name else f"{word}idle{k}_{j}" for j in (3, 2, 1, 0)]
-    deck = (f"* slice calibration by the real search\n"
+    deck = ("* slice calibration by the real search\n"
             + analog(env, netlist)
+            + noise_source(env, sigma)
             + f"""
 * LOGIC
 .include {ROOT / 'benches' / 'cosim' / 'logic.sp'}
@@ -241,6 +237,7 @@ def thresholds(env, netlist, phases):
             sources += [f"Vtp{name}{j} tp{name}{j} 0 dc 0", f"Vtn{name}{j} tn{name}{j} 0 dc 0"]
     deck = ("* slice thresholds by bisection\n" + analog(env, netlist)
             + "\n* TRIMS AND MODE\n" + "\n".join(sources) + "\nVcal cal 0 dc 0\n"
+            + noise_source(env, 0.0)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     log = spice.run(env["dir"] / "thresholds", "thresholds", deck)
     names = [f"tap{name}" for name in SLICES] + [f"{phase['label']}{name}" for phase in phases for name in SLICES]
@@ -263,15 +260,15 @@ def calibration_phase(label, trim):
 
 
 def main():
-    env = environment()
+    env = spice.environment("slice")
     if not VVP.exists():
         sys.exit(f"slice: {VVP} is missing; run make first")
     taps = {name: 0.7 + tap * 0.01875 for name, tap in SLICES.items()}
     zero = {name: 0 for name in SLICES}
-    quiet = probed_netlist(env, 0.0)
+    probed = probed_netlist(env)
 
     # untrimmed thresholds and the trim law
-    first = thresholds(env, quiet, [
+    first = thresholds(env, probed, [
         conversion_phase("untrimmed", zero, lambda name: taps[name]),
         conversion_phase("up", {name: STEP_CODE for name in SLICES}, lambda name: taps[name] + 0.035),
         conversion_phase("down", {name: -STEP_CODE for name in SLICES}, lambda name: taps[name] - 0.035),
@@ -279,10 +276,10 @@ def main():
 
     # the search, with the noise estimate on the comparator input
     noise = noise_mv(env)
-    codes = calibrate(env, probed_netlist(env, noise * 1e-3))
+    codes = calibrate(env, probed, noise * 1e-3)
 
     # the calibrated thresholds in conversion and in calibration
-    second = thresholds(env, quiet, [
+    second = thresholds(env, probed, [
         conversion_phase("trimmed", codes, lambda name: taps[name]),
         calibration_phase("calmode", codes),
     ])

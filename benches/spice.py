@@ -10,6 +10,22 @@ class SimulationError(Exception):
     pass
 
 
+def environment(bench):
+    """The corner as signoff hands it to a command bench."""
+    try:
+        return {
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vrefl": float(os.environ["SIGNOFF_VREFL"]),
+            "vrefh": float(os.environ["SIGNOFF_VREFH"]),
+            "period": 1e3 / float(os.environ["SIGNOFF_FS_MHZ"]) * 1e-9,
+        }
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{bench}: incomplete signoff environment: {error}") from error
+
+
 def run(folder, name, text):
     """Write the deck into its own folder, run ngspice there and return its log; any error fails."""
     folder = Path(folder)

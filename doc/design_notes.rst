@@ -69,9 +69,38 @@ Benches and co-simulation
   of the tied-trim wrapper.
 * d_cosim does not survive a `reset` inside one ngspice session. The slice bench runs the
   calibration and the threshold bisection as separate sessions with the same netlist order.
-  The mismatch draw is then the same: at seed 3 the tail and integrating-node voltages of
-  both slices agreed to ten digits between the two decks, and they differed at seed 4.
+* With the random noise source placed inside the slice, the calibration deck drew other
+  mismatch values than the bisection deck, so the search trimmed one sample and the
+  residual was measured on another (7.5 mV left at T31 with a zero code). The random
+  source now stands last in both decks. At seed 6 the tail and integrating-node voltages
+  of both slices then agree to eight digits between the two decks.
+* The calibration-mode threshold was first measured by coupling a test step onto the
+  positive gate node through a small capacitor, scaled by its effect in conversion. It gave
+  4.5 mV between the modes at T1 where a source in series with the calibration gate gave
+  0.76 mV, because the step's effect differs between the modes. The bench now uses the
+  series source.
 * A vector made by `let` after a transient lives in that transient's plot and is lost with
   the next one. The bisection's loop variables are made before the first transient.
 * `tran 10p` caps ngspice's time step at 10 ps and a whole-circuit run took tens of
   minutes. The benches use a 50 ps maximum step and the delay bench 20 ps.
+
+Open failures
+-------------
+
+These are met in the first whole-circuit runs and are not fixed yet. Each is on
+signoff/pending.
+
+* At ss the delay bench reads wrong codes in most cycles and the last output bit settles
+  3.4 to 3.5 ns after the clock pin's edge (schematic, 1.62 V, -20 and 100 C). The
+  comparators at T1 need 1.3 to 2.1 ns at ss, which leaves too little for the encoder and
+  the clock buffer. The same late decisions give one wrong code after CAL_DONE at ss in
+  the adc bench.
+* At 500 MS/s (tt) the search drove every trim code to full scale in one run, and ngspice
+  stopped without a message in another. The cause has not been found. The 500 MS/s rows
+  are stretch rows.
+* In the slice bench the search sometimes ends one or two codes away from what the
+  bisected thresholds say it should (T1 of sample 6 at tt ends at +1 with the calibration
+  threshold at -4.3 mV). The bisection reads the second decision after an operating point,
+  while the search runs continuously, so the gate nodes carry different kickback history.
+  Until the bisection runs in the same steady state, residual_mv is the figure of the
+  bisection.

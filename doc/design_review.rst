@@ -23,8 +23,8 @@ signoff/pending.
      - Tail current source from a shared VBN, input pair in weak inversion.
      - slice bench prints trim_step_mv at T1 and T31, row trim_step (2.0 to 3.0 mV) at tt,
        ss and ff with 12 samples. The step still spreads with temperature (1.5 to 3.8 mV),
-       so the row is open. Tail headroom at T1, ss, -20 C was shown on the slice's design
-       bench (183 mV of vds above vdsat).
+       so the row is open. Tail headroom at T1, ss, -20 C was 183 mV of vds above vdsat in a
+       design deck that is not in the repository; a bench figure for it is on signoff/pending.
    * - R2
      - Conversion kickback of 31 gates into VIN through 100 ohm, invisible to calibration,
        can lose code 31.
