@@ -18,6 +18,7 @@ RAMP_LOW, RAMP_HIGH = 0.70, 1.30
 POST_CAL_CYCLES = 4
 RESET_CYCLES = 2.3         # release between two edges
 RAMP_START_CYCLE = 6       # run 2 lets the bias and the taps settle first
+WHOLE_CIRCUIT_SLOTS = 2    # with the delay bench's two runs, four whole circuits fit in 24 GB
 SAVED = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)",
          "v(supply)", "i(vvdd)", "v(refh_src)", "i(vvrefh)", "v(refl_src)", "i(vvrefl)"]
 NAMES = ["clk", "rst_n", "cal_done", "d0", "d1", "d2", "d3", "d4",
@@ -96,7 +97,7 @@ def calibrate(env):
                 f"Vvin vin_src 0 {HOLD_VIN}",
                 f"Vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {{vdd}})",
                 stop, "waves.txt")
-    spice.run(folder, "calibrate", text)
+    spice.run(folder, "calibrate", text, slots=WHOLE_CIRCUIT_SLOTS)
     time, wave = measure.read_wrdata(folder / "waves.txt", NAMES)
     vdd = env["vdd"]
     done = measure.first_rise(time, wave["cal_done"], vdd, after=release)
@@ -129,7 +130,7 @@ def convert(env, trims):
     text = deck(env, "latchtree ramp conversion from calibrated trims",
                 f"Vvin vin_src 0 pwl(0 {RAMP_LOW} {start:.4e} {RAMP_LOW} {ramp_end:.4e} {RAMP_HIGH})",
                 "Vrst rst_n 0 {vdd}", stop, "waves.txt")
-    spice.run(folder, "convert", text)
+    spice.run(folder, "convert", text, slots=WHOLE_CIRCUIT_SLOTS)
     time, wave = measure.read_wrdata(folder / "waves.txt", NAMES)
     vdd = env["vdd"]
     _, codes = ramp_codes(time, wave, vdd, period)

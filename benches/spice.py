@@ -1,9 +1,14 @@
 """Running ngspice decks for the command benches."""
+import fcntl
 import os
 import re
 import shutil
 import subprocess
+import time
+from contextlib import contextmanager
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 class SimulationError(Exception):
@@ -26,15 +31,45 @@ def environment(bench):
         raise SimulationError(f"{bench}: incomplete signoff environment: {error}") from error
 
 
-def run(folder, name, text):
-    """Write the deck into its own folder, run ngspice there and return its log; any error fails."""
+@contextmanager
+def slot(slots):
+    """Hold one of a few lock files, so that at most that many such runs share the machine."""
+    folder = ROOT / "build" / "locks"
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(slots):
+            handle = open(folder / f"whole_circuit_{index}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(5)
+
+
+def run(folder, name, text, slots=None):
+    """Write the deck into its own folder, run ngspice there and return its log; any error fails.
+
+    A whole-circuit run takes about 3.6 GB in ngspice with the kit's models, so such runs pass
+    slots to wait for one of that many places instead of running out of memory together.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     spiceinit = Path(os.environ.get("SIGNOFF_DIR", ".")) / ".spiceinit"
     if spiceinit.exists():
         shutil.copy(spiceinit, folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    if slots:
+        with slot(slots):
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    else:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):

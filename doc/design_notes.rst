@@ -81,6 +81,10 @@ Benches and co-simulation
   series source.
 * A vector made by `let` after a transient lives in that transient's plot and is lost with
   the next one. The bisection's loop variables are made before the first transient.
+* The whole circuit takes about 3.6 GB in ngspice with the kit's models, and six such runs
+  at once (four adc, two delay) ran the 24 GB machine out of memory, which killed runs
+  without a message. The adc bench now waits for one of two places before it starts
+  ngspice, so at most four whole circuits run together.
 * `tran 10p` caps ngspice's time step at 10 ps and a whole-circuit run took tens of
   minutes. The benches use a 50 ps maximum step and the delay bench 20 ps.
 
@@ -94,7 +98,9 @@ signoff/pending.
   3.4 to 3.5 ns after the clock pin's edge (schematic, 1.62 V, -20 and 100 C). The
   comparators at T1 need 1.3 to 2.1 ns at ss, which leaves too little for the encoder and
   the clock buffer. The same late decisions give one wrong code after CAL_DONE at ss in
-  the adc bench.
+  the adc bench, and the ramp at ss misses 22 codes with 3 reversals, with whole groups of
+  samples stuck on one code (doc/transfer_ss.png). The cause inside the chain has not been
+  traced yet.
 * At 500 MS/s (tt) the search drove every trim code to full scale in one run, and ngspice
   stopped without a message in another. The cause has not been found. The 500 MS/s rows
   are stretch rows.
