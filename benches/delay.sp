@@ -79,9 +79,6 @@ Cb3 b3 0 20f
 Cb4 b4 0 20f
 Cckl ckl 0 50f
 
-* KLU halves the run time of the whole circuit against the default sparse solver
-.options klu
-
 .control
 save v(clk) v(b0) v(b1) v(b2) v(b3) v(b4)
 tran 20p 42n

@@ -85,6 +85,10 @@ Benches and co-simulation
   at once (four adc, two delay) ran the 24 GB machine out of memory, which killed runs
   without a message. The adc bench now waits for one of two places before it starts
   ngspice, so at most four whole circuits run together.
+* KLU halved a 20 ns whole-circuit run at tt against the sparse solver, so the adc bench
+  uses it. In the slice bench it stopped some calibration runs with "timestep too small",
+  and the delay bench at ss ran for more than 30 minutes with it against 10 with the sparse
+  solver, so those two keep the default.
 * `tran 10p` caps ngspice's time step at 10 ps and a whole-circuit run took tens of
   minutes. The benches use a 50 ps maximum step and the delay bench 20 ps.
 

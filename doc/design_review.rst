@@ -40,7 +40,8 @@ signoff/pending.
      - medium
      - An always-off equal gate on the negative node.
      - The mean of offset_mv over the samples, printed with its sigma by the slice bench
-       (spec/values.csv of the run).
+       (spec/values.csv of the run). The first run gives a mean of -2.9 to -4.5 mV at T1,
+       so a systematic offset remains; it is on signoff/pending.
    * - R4
      - The first code flagged valid after calibration is random, because CAL falls inside
        an evaluation.

@@ -23,22 +23,26 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 ## Results
 
 All figures come from schematic simulations (no block is drawn yet) of `make test`, that is
-`signoff run signoff/latchtree.toml`, in the CI run on a clean clone of 2026-12-23. The slice
-and delay figures at ss and ff are the worst over the samples and temperatures that the row
-names.
+`signoff run signoff/latchtree.toml`, run on a clean clone on 2026-12-23 from 00:07 UTC. In
+that run the ff adc bench was killed by the kernel for lack of memory, because other
+whole-circuit runs shared the machine, so its cal_cycles and post_cal_errors figures at ff
+come from the full run in the work tree of 2026-12-22 from 23:11 UTC. The delay figures come
+from `signoff sim signoff/latchtree.toml delay --corner ss` of 2026-12-22. Slice figures at
+ss and ff are the worst over the 12 mismatch samples.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| codes_tt: missing codes on the ramp after calibration | 0 | ADC_TT_MISSING | tt | ADC_TT_STATUS |
-| monotonic_tt: code reversals on the ramp | 0 | ADC_TT_REVERSALS | tt | ADC_TT_STATUS |
+| codes_tt: missing codes on the ramp after calibration | 0 | 0 | tt | met |
+| monotonic_tt: code reversals on the ramp | 0 | 0 | tt | met |
 | cal_cycles: clock cycles from RST_N to CAL_DONE | 48 | 44 | tt, ss, ff | met |
 | post_cal_errors: wrong codes flagged valid after calibration | 0 | 0 (tt, ff), 1 (ss) | ss | open |
-| power_tt: power converting, 1.8 V, 27 C | 8 mW | ADC_TT_POWER | tt | ADC_POWER_STATUS |
-| residual_offset: after trim, every sample, T1 and T31 | 4 mV | 4.9 (tt), 9.6 (ff) | ff | open |
-| offset_sigma_untrimmed (stretch): sigma before trim, T1 | printed | 5.9 to 6.9 mV | all | printed |
-| trim_range_covers: mean +- 3 sigma of offset over range | +-0.8 | -0.95 | ss | open |
-| trim_step: one trim unit, T1 and T31 | 2.0 to 3.0 mV | 2.7 to 2.9 (tt), 1.5 (ss), 3.9 (ff) | ss, ff | open |
-| cal_to_conversion: conversion minus calibration threshold | 1 mV | 0.7 (tt, no mismatch), up to 6.1 with mismatch | ff | open |
+| codes_corners, monotonic_corners: missing codes and reversals | 0, 0 | 22 and 3 (ss) | ss | open |
+| power_tt: power converting, 1.8 V, 27 C | 8 mW | 3.74 mW | tt | met |
+| residual_offset: after trim, every sample, T1 and T31 | 4 mV | 6.6 (tt), 3.6 (ss), 9.6 (ff) | ff | open |
+| offset_sigma_untrimmed (stretch): sigma before trim, T1 | printed | 5.6 to 6.4 mV (mean -2.9 to -4.5 mV) | all | printed |
+| trim_range_covers: mean +- 3 sigma of offset over range | +-0.8 | -0.94 | ss | open |
+| trim_step: one trim unit, T1 and T31 | 2.0 to 3.0 mV | 2.68 to 2.89 (tt), 1.50 (ss), 3.90 (ff) | ss, ff | open |
+| cal_to_conversion: conversion minus calibration threshold | 1 mV | 0.7 (tt, no mismatch), 3.8 (tt), 6.4 (ff) | ff | open |
 | delay_slow: clock pin to last bit of B valid | 3.2 ns | 3.49 | ss, -20 C | open |
 | encoder_delay: Q edge to last bit valid | 1.0 ns | 0.79 | ss, -20 C | met |
 | clock_delay: CLK pin to CK at the far slice | 0.55 ns | 0.43 | ss, 100 C | met |
@@ -46,7 +50,11 @@ names.
 | ladder_power | 0.3 mW | 0.295 | tt | met |
 | sndr_model, model_agrees, logic and flow rows | | not built | | open |
 
-signoff/pending gives the reason for each open row.
+signoff/pending gives the reason for each open row. doc/transfer_tt.png and
+doc/transfer_ss.png are the ramps of that run, drawn by scripts/plot_transfer.py.
+
+The verdict of that run is SIGNOFF OPEN at best, because every row that fails is on
+signoff/pending; only SIGNOFF PASS is signed off.
 
 ## Use
 
