@@ -48,6 +48,7 @@ signoff/pending.
      - medium
      - Break-before-make mux, CAL_DONE two cycles after CAL falls.
      - adc bench run 1 converts the held input four more cycles, row post_cal_errors (0).
+       It is met at tt and ff; at ss the first flagged code is wrong, which is open.
    * - R5
      - D and CKL had no path, so a bench would read B directly.
      - medium
@@ -59,7 +60,7 @@ signoff/pending.
      - medium
      - Budgets of 0.55, 1.2 and 1.0 ns for clock buffer, StrongARM and encoder.
      - delay bench with trims at 0, +15 and -15, rows delay_slow and delay_codes at ss,
-       -20 and 100 C.
+       -20 and 100 C. Both are open: the last bit settles 3.4 to 3.5 ns after the clock pin.
    * - R7
      - Aperture spread along the ladder could take SNDR under 28 dB.
      - medium

@@ -63,7 +63,12 @@ signoff/pending; only SIGNOFF PASS is signed off.
 | `make sim` | calibrates and converts the ramp at the typical corner, prints the figures and draws the transfer curve to build/transfer_tt.png |
 | `make test` | builds the logic's co-simulation, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending and the wall time |
 
-`make test` is what CI runs (.ci/run).
+`make test` is what CI runs (.ci/run). A whole run is long because each adc run simulates
+the whole transistor circuit for about 500 ns with the logic in d_cosim, and each such run
+takes about 3.6 GB, so the adc bench runs at most two at once. The first full run in the work
+tree took 2401 s and stopped the adc runs at their 40-minute time-out. The clean-clone run of
+2026-12-23 had finished every bench but the delay bench after 47 minutes, when it was stopped
+to free the machine, so no complete wall time is recorded yet. It is above the 45-minute aim.
 
 ## Tools
 
