@@ -67,8 +67,8 @@ Benches and co-simulation
   by the parameter's value, so the core's supply port was tied to a node called 1.8. The
   benches name their supply and reference nodes supply, refh and refl, and so do the ports
   of the tied-trim wrapper.
-* d_cosim does not survive a `reset` inside one ngspice session. The slice bench runs the
-  calibration and the threshold bisection as separate sessions with the same netlist order.
+* d_cosim does not survive a `reset` inside one ngspice run. The slice bench runs the
+  calibration and the threshold bisection as separate ngspice runs with the same netlist order.
 * With the random noise source placed inside the slice, the calibration deck drew other
   mismatch values than the bisection deck, so the search trimmed one sample and the
   residual was measured on another (7.5 mV left at T31 with a zero code). The random
