@@ -29,7 +29,10 @@ def figures(log, names):
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
         if len(found) != 1:
             raise measure.MeasureError(f"{name}: expected one value, found {len(found)}")
-        values[name] = float(found[0])
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise measure.MeasureError(f"{name}: {error}") from error
     return values
 
 

@@ -204,3 +204,14 @@ def test_ramp_codes_see_a_late_register():
     time, wave = ramp_waves(codes, latency=2)
     _, read = adc.ramp_codes(time, wave, VDD, 4e-9)
     assert read != codes
+
+
+def test_slice_figures_take_exactly_one_value():
+    log = "bisect_tapa = 0.72\nbisect_tapb = 1.28\n"
+    assert slice_bench.figures(log, ["bisect_tapa", "bisect_tapb"]) == {"bisect_tapa": 0.72, "bisect_tapb": 1.28}
+    with pytest.raises(measure.MeasureError):
+        slice_bench.figures(log + "bisect_tapa = 0.73\n", ["bisect_tapa"])
+    with pytest.raises(measure.MeasureError):
+        slice_bench.figures(log, ["bisect_untrimmeda"])
+    with pytest.raises(measure.MeasureError):
+        slice_bench.figures("bisect_tapa = nonsense\n", ["bisect_tapa"])
