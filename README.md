@@ -27,8 +27,9 @@ All figures come from schematic simulations (no block is drawn yet) of `make tes
 that run the ff adc bench was killed by the kernel for lack of memory, because other
 whole-circuit runs shared the machine, so its cal_cycles and post_cal_errors figures at ff
 come from the full run in the work tree of 2026-12-22 from 23:11 UTC. The delay figures come
-from `signoff sim signoff/latchtree.toml delay --corner ss` of 2026-12-22. Slice figures at
-ss and ff are the worst over the 12 mismatch samples.
+from `signoff sim signoff/latchtree.toml delay --corner ss` of 2026-12-22, and the slice's
+0.7 mV without mismatch from `signoff sim signoff/latchtree.toml slice --corner tt --samples 0`
+of 2026-12-22. Slice figures at ss and ff are the worst over the 12 mismatch samples.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -53,8 +54,8 @@ ss and ff are the worst over the 12 mismatch samples.
 signoff/pending gives the reason for each open row. doc/transfer_tt.png and
 doc/transfer_ss.png are the ramps of that run, drawn by scripts/plot_transfer.py.
 
-The verdict of that run is SIGNOFF OPEN at best, because every row that fails is on
-signoff/pending; only SIGNOFF PASS is signed off.
+That run was stopped before its verdict. With every failing row on signoff/pending the
+verdict is SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is.
 
 ## Use
 
