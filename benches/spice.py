@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import time
-from contextlib import contextmanager
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,10 +65,7 @@ def run(folder, name, text, slots=None):
     spiceinit = Path(os.environ.get("SIGNOFF_DIR", ".")) / ".spiceinit"
     if spiceinit.exists():
         shutil.copy(spiceinit, folder / ".spiceinit")
-    if slots:
-        with slot(slots):
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    else:
+    with slot(slots) if slots else nullcontext():
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
