@@ -287,13 +287,14 @@ def main():
 
     worst_residual = 0.0
     worst_shift = 0.0
-    ratios = {}
+    offsets, ratios = {}, {}
     for name, tap in SLICES.items():
         vtap = first[f"tap{name}"]
         step = (first[f"up{name}"] - first[f"down{name}"]) / (2 * STEP_CODE) * 1e3
         offset = (first[f"untrimmed{name}"] - vtap) * 1e3
         residual = (second[f"trimmed{name}"] - vtap) * 1e3
         calibrated = second[f"calmode{name}"] * 1e3
+        offsets[name] = offset
         ratios[name] = offset / (STEP_CODE * step)
         print(f"offset_t{tap}_mv = {offset:.4f}")
         print(f"trim_step_mv = {step:.4f}")
@@ -303,7 +304,7 @@ def main():
         worst_shift = max(worst_shift, abs(residual - calibrated))
     # A statistic takes one value a sample: the sigma comes from the T1 slice alone, and the
     # range check takes the larger of the two ratios, which can only widen the spread.
-    print(f"offset_mv = {(first['untrimmeda'] - first['tapa']) * 1e3:.4f}")
+    print(f"offset_mv = {offsets['a']:.4f}")
     print(f"offset_over_range = {max(ratios.values(), key=abs):.4f}")
     print(f"noise_estimate_mv = {noise:.4f}")
     print(f"residual_mv = {worst_residual:.4f}")
