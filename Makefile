@@ -41,6 +41,8 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \
+	times > $(BUILD)/times.txt; \
+	echo "== CPU time of the runs $$(tail -n 1 $(BUILD)/times.txt) (user, system)"; \
 	exit $$status
 
 clean:

@@ -18,7 +18,7 @@ RAMP_LOW, RAMP_HIGH = 0.70, 1.30
 POST_CAL_CYCLES = 4
 RESET_CYCLES = 2.3         # release between two edges
 RAMP_START_CYCLE = 6       # run 2 lets the bias and the taps settle first
-WHOLE_CIRCUIT_SLOTS = 2    # with the delay bench's two runs, four whole circuits fit in 24 GB
+WHOLE_CIRCUIT_SLOTS = 4    # 2.5 GB each; with the delay bench's two runs, six whole circuits fit in 24 GB
 SAVED = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)",
          "v(supply)", "i(vvdd)", "v(refh_src)", "i(vvrefh)", "v(refl_src)", "i(vvrefl)"]
 NAMES = ["clk", "rst_n", "cal_done", "d0", "d1", "d2", "d3", "d4",
@@ -69,7 +69,10 @@ Ccal_done cal_done 0 20f
 * KLU halves the run time of the whole circuit against the default sparse solver
 .options klu
 
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1, which nearly doubles the
+* run with the same codes; xtrtol keeps the analog default.
 .control
+set xtrtol=7
 save {' '.join(SAVED)}
 tran 50p {stop:.4e}
 wrdata {output} {' '.join(SAVED)}
@@ -97,7 +100,7 @@ def calibrate(env):
                 f"Vvin vin_src 0 {HOLD_VIN}",
                 f"Vrst rst_n 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {{vdd}})",
                 stop, "waves.txt")
-    spice.run(folder, "calibrate", text, slots=WHOLE_CIRCUIT_SLOTS)
+    spice.run(folder, "calibrate", text, slots=WHOLE_CIRCUIT_SLOTS, cycles=stop / period)
     time, wave = measure.read_wrdata(folder / "waves.txt", NAMES)
     vdd = env["vdd"]
     done = measure.first_rise(time, wave["cal_done"], vdd, after=release)
@@ -130,7 +133,7 @@ def convert(env, trims):
     text = deck(env, "latchtree ramp conversion from calibrated trims",
                 f"Vvin vin_src 0 pwl(0 {RAMP_LOW} {start:.4e} {RAMP_LOW} {ramp_end:.4e} {RAMP_HIGH})",
                 "Vrst rst_n 0 {vdd}", stop, "waves.txt")
-    spice.run(folder, "convert", text, slots=WHOLE_CIRCUIT_SLOTS)
+    spice.run(folder, "convert", text, slots=WHOLE_CIRCUIT_SLOTS, cycles=stop / period)
     time, wave = measure.read_wrdata(folder / "waves.txt", NAMES)
     vdd = env["vdd"]
     _, codes = ramp_codes(time, wave, vdd, period)

@@ -151,7 +151,9 @@ Xlogic ckl rst_n {q} bzero bzero bzero bzero bzero
 + d0 d1 d2 d3 d4 cal cal_done {' '.join(trims)} latchtree_logic_cosim
 Ccal_done cal_done 0 20f
 
+* XSPICE devices cut trtol to 1; keep the analog default, as the adc bench does
 .control
+set xtrtol=7
 save v(cal_done)
 tran 50p {stop:.4e}
 meas tran done when v(cal_done)={env['vdd'] / 2} rise=1
@@ -159,7 +161,7 @@ meas tran done when v(cal_done)={env['vdd'] / 2} rise=1
 .end
 """)
     folder = env["dir"] / "calibrate"
-    spice.run(folder, "calibrate", deck)
+    spice.run(folder, "calibrate", deck, cycles=stop / period)
     codes = folder / "trim_codes.txt"
     if not codes.exists():
         raise measure.MeasureError("calibration left no trim codes")
@@ -240,7 +242,8 @@ def thresholds(env, netlist, phases):
             + "\n* TRIMS AND MODE\n" + "\n".join(sources) + "\nVcal cal 0 dc 0\n"
             + noise_source(env, 0.0)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    log = spice.run(env["dir"] / "thresholds", "thresholds", deck)
+    cycles = len(phases) * STEPS * CYCLES_PER_DECISION + 1e-9 / period
+    log = spice.run(env["dir"] / "thresholds", "thresholds", deck, cycles=cycles)
     names = [f"tap{name}" for name in SLICES] + [f"{phase['label']}{name}" for phase in phases for name in SLICES]
     values = figures(log, [f"bisect_{name}" for name in names])
     return {name: values[f"bisect_{name}"] for name in names}

@@ -2,8 +2,10 @@
 import fcntl
 import os
 import re
+import resource
 import shutil
 import subprocess
+import sys
 import time
 from contextlib import contextmanager, nullcontext
 from pathlib import Path
@@ -53,11 +55,12 @@ def slot(slots):
         time.sleep(5)
 
 
-def run(folder, name, text, slots=None):
+def run(folder, name, text, slots=None, cycles=None):
     """Write the deck into its own folder, run ngspice there and return its log; any error fails.
 
-    A whole-circuit run takes about 3.6 GB in ngspice with the kit's models, so such runs pass
-    slots to wait for one of that many places instead of running out of memory together.
+    A whole-circuit run takes about 2.5 GB in ngspice with the kit's models, so such runs pass
+    slots to wait for one of that many places instead of running out of memory together. The
+    run's wall and CPU time go to standard error, per clock cycle where cycles is given.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -66,7 +69,14 @@ def run(folder, name, text, slots=None):
     if spiceinit.exists():
         shutil.copy(spiceinit, folder / ".spiceinit")
     with slot(slots) if slots else nullcontext():
+        before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        wall, after = time.monotonic() - start, resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cost = f"ngspice {name}: {wall:.0f} s wall, {cpu:.0f} s CPU"
+    if cycles:
+        cost += f", {cycles:.0f} cycles, {cpu / cycles:.1f} s CPU a cycle"
+    print(cost, file=sys.stderr)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):

@@ -88,68 +88,27 @@ Xtrim_n3_inv_n trim_n3_b TN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 Xtrim_n3_inv_p trim_n3_b TN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
 
 * TRIM CAPACITORS ON int_p
-Xtrim_p0_sw0 trim_p0_0 trim_p0_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p0_cap0 VSS trim_p0_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p1_sw0 trim_p1_0 trim_p1_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p1_cap0 VSS trim_p1_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p1_sw1 trim_p1_1 trim_p1_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p1_cap1 VSS trim_p1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p2_sw0 trim_p2_0 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p2_cap0 VSS trim_p2_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p2_sw1 trim_p2_1 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p2_cap1 VSS trim_p2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p2_sw2 trim_p2_2 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p2_cap2 VSS trim_p2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p2_sw3 trim_p2_3 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p2_cap3 VSS trim_p2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw0 trim_p3_0 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap0 VSS trim_p3_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw1 trim_p3_1 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap1 VSS trim_p3_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw2 trim_p3_2 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap2 VSS trim_p3_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw3 trim_p3_3 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap3 VSS trim_p3_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw4 trim_p3_4 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap4 VSS trim_p3_4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw5 trim_p3_5 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap5 VSS trim_p3_5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw6 trim_p3_6 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap6 VSS trim_p3_6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_p3_sw7 trim_p3_7 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p3_cap7 VSS trim_p3_7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+* The units of one bit share a node, so each bit is one instance with a finger a unit. That
+* keeps the unit's width for the model and halves the simulated devices. The junction areas
+* are those of separate units.
+Xtrim_p0_sw trim_p0 trim_p0_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
+Xtrim_p0_cap VSS trim_p0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_p1_sw trim_p1 trim_p1_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
+Xtrim_p1_cap VSS trim_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
+Xtrim_p2_sw trim_p2 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
+Xtrim_p2_cap VSS trim_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
+Xtrim_p3_sw trim_p3 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
+Xtrim_p3_cap VSS trim_p3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
 
 * TRIM CAPACITORS ON int_n
-Xtrim_n0_sw0 trim_n0_0 trim_n0_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n0_cap0 VSS trim_n0_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n1_sw0 trim_n1_0 trim_n1_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n1_cap0 VSS trim_n1_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n1_sw1 trim_n1_1 trim_n1_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n1_cap1 VSS trim_n1_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n2_sw0 trim_n2_0 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n2_cap0 VSS trim_n2_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n2_sw1 trim_n2_1 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n2_cap1 VSS trim_n2_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n2_sw2 trim_n2_2 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n2_cap2 VSS trim_n2_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n2_sw3 trim_n2_3 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n2_cap3 VSS trim_n2_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw0 trim_n3_0 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap0 VSS trim_n3_0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw1 trim_n3_1 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap1 VSS trim_n3_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw2 trim_n3_2 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap2 VSS trim_n3_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw3 trim_n3_3 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap3 VSS trim_n3_3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw4 trim_n3_4 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap4 VSS trim_n3_4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw5 trim_n3_5 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap5 VSS trim_n3_5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw6 trim_n3_6 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap6 VSS trim_n3_6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
-Xtrim_n3_sw7 trim_n3_7 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n3_cap7 VSS trim_n3_7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_n0_sw trim_n0 trim_n0_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
+Xtrim_n0_cap VSS trim_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_n1_sw trim_n1 trim_n1_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
+Xtrim_n1_cap VSS trim_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
+Xtrim_n2_sw trim_n2 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
+Xtrim_n2_cap VSS trim_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
+Xtrim_n3_sw trim_n3 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
+Xtrim_n3_cap VSS trim_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
 
 * SR LATCH
 Xsr_q_na Q latch_p sr_q_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair

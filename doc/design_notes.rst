@@ -91,6 +91,28 @@ Benches and co-simulation
   solver, so those two keep the default.
 * `tran 10p` caps ngspice's time step at 10 ps and a whole-circuit run took tens of
   minutes. The benches use a 50 ps maximum step and the delay bench 20 ps.
+* The first clean-clone CI run took 58 minutes against 45. Each whole-circuit run took
+  11 to 16 minutes in 3.6 GB, so only two adc runs fitted beside the delay bench, and about
+  60 of the 130 devices of each slice were trim units. Each trim bit is now one
+  multi-finger instance (a finger a unit, junction areas of separate units). On a 40 ns
+  whole-circuit deck at tt with every trim tied at +15, run outside the repository, this
+  took the run from 161 to 110 s of CPU and from 3.55 to 2.45 GB. The codes after the
+  first cycle stayed the same and int_p of slice 16 moved by 12 mV at most, at its edges.
+  The slice bench at tt without mismatch (signoff sim) still gives 0.70 mV between the
+  modes, with a trim step of 2.83 mV. The adc bench now runs four whole circuits at once.
+* The adc bench's calibration at tt still took 13.3 s of CPU a cycle against about 10 s
+  for the same circuit with tied trims. ngspice prints "Reducing trtol to 1 for xspice 'A'
+  devices": any XSPICE device, here the logic and its bridges, cuts the truncation-error
+  tolerance from 7 to 1 for the whole circuit. The decks with the logic now `set xtrtol=7`,
+  the analog default. The calibration run at tt then took 398 s in place of 748 s with the
+  same trim codes, CAL_DONE within 7 ps, the same codes after calibration and the power
+  within 0.4 %. The slice bench's calibration at ss took 27 s in place of 61 s and chose the
+  same trim codes in all four samples tried (signoff sim, samples 1 to 4).
+* On the same deck, five runs at once, we also tried solver settings against a run with
+  none (130 s): `method=gear` took 170 s, a 100 ps maximum step 122 s, `trtol=10` 126 s and
+  `reltol=2e-3` 107 s. `bypass=1` took 92 s against 104 s in a pair of runs, but flipped
+  slice 16's decision with VIN on its threshold. None of them is used, because the gains
+  are small or come from looser tolerances.
 
 Open failures
 -------------
