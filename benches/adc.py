@@ -17,7 +17,7 @@ RAMP_SAMPLES = 64
 RAMP_LOW, RAMP_HIGH = 0.70, 1.30
 POST_CAL_CYCLES = 4
 RESET_CYCLES = 2.3         # release between two edges
-RAMP_START_CYCLE = 6       # run 2 lets the bias and the taps settle first
+RAMP_START_CYCLE = 3       # two conversions pass before the ramp starts
 WHOLE_CIRCUIT_SLOTS = 4    # 2.5 GB each; with the delay bench's two runs, six whole circuits fit in 24 GB
 SAVED = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)",
          "v(supply)", "i(vvdd)", "v(refh_src)", "i(vvrefh)", "v(refl_src)", "i(vvrefl)"]
@@ -94,7 +94,8 @@ def trim_nodes():
 def calibrate(env):
     period = env["period"]
     release = RESET_CYCLES * period
-    stop = release + (48 + POST_CAL_CYCLES + 2) * period
+    # room for CAL_DONE at the row's limit of 48 cycles and the conversions after it
+    stop = release + (48 + POST_CAL_CYCLES + 0.5) * period
     folder = env["dir"] / "calibrate"
     text = deck(env, "latchtree calibration with the input held",
                 f"Vvin vin_src 0 {HOLD_VIN}",
@@ -126,7 +127,7 @@ def convert(env, trims):
     period = env["period"]
     start = RAMP_START_CYCLE * period
     ramp_end = start + (RAMP_SAMPLES - 1) * period
-    stop = ramp_end + 4 * period
+    stop = ramp_end + 2.5 * period
     folder = env["dir"] / "convert"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(trims, folder / "preload_codes.txt")

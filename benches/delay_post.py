@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 NAMES = ["clk", "b0", "b1", "b2", "b3", "b4"]
-RUNS = ["delay_zero.txt", "delay_up.txt", "delay_down.txt"]
+RUNS = ["delay_zero.txt", "delay_heavy.txt"]
 # expected code of the sample taken at each clock edge, from the deck's input schedule
 EXPECTED = [15, 15, 16, 15, 0, 1, 0, 30, 31, 30]
 FIRST_JUDGED = 1                    # the first sample follows the operating point

@@ -130,7 +130,7 @@ def analog(env, netlist):
 def calibrate(env, netlist, sigma):
     period = env["period"]
     release = 2.3 * period
-    stop = release + 48 * period
+    stop = release + 46 * period         # the search ends 44 cycles after release
     q = " ".join({1: "qa", 31: "qb"}.get(k, "qidle") for k in range(1, 32))
     trims = []
     for word in ("tp", "tn"):

@@ -87,8 +87,16 @@ Benches and co-simulation
   ngspice, so at most four whole circuits run together.
 * KLU halved a 20 ns whole-circuit run at tt against the sparse solver, so the adc bench
   uses it. In the slice bench it stopped some calibration runs with "timestep too small",
-  and the delay bench at ss ran for more than 30 minutes with it against 10 with the sparse
-  solver, so those two keep the default.
+  so that bench keeps the default. The delay bench at ss ran for more than 30 minutes with
+  KLU against 10 with the sparse solver. The cause was the behavioural source that set VIN
+  from the ladder-end nodes: with it the first 42 ns transient had not finished after 7
+  minutes, and with a linear source in its place KLU ran a transient in under 2 minutes at
+  a 50 ps step. The deck now writes the input's PWL in its control section from the ladder
+  ends of the operating point and uses KLU, 3.0 minutes a transient against 3.7 with the
+  default solver at its 20 ps step. The valid times of 8 of the 9 judged cycles with trims
+  at 0 agreed to the picosecond with the earlier deck, and in the other a comparator with
+  its input on its threshold decided the other way. A 50 ps step would have been faster
+  again but moved the worst valid time from 3.43 to 3.53 ns, so the bench keeps 20 ps.
 * `tran 10p` caps ngspice's time step at 10 ps and a whole-circuit run took tens of
   minutes. The benches use a 50 ps maximum step and the delay bench 20 ps.
 * The first clean-clone CI run took 58 minutes against 45. Each whole-circuit run took

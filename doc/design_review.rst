@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. Each finding below
 is a failing case they worked through, with its severity, the fix that was taken into the
-architecture and the test or run that covers it. A second review of the plan added C1 to C3.
-"Later" marks a test that belongs to work not built yet; each such item is on
-signoff/pending.
+architecture and the test or run that covers it. A second review of the plan added C1 to C3,
+the review of the first whole circuit added L1 to L8, and a reading of the revised plan
+added F1 to F5. "Later" marks a test that belongs to work not built yet; each such item is
+on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,94 @@ signoff/pending.
        shift is inside the figure that the 4 mV row judges.
      - slice bench, row residual_offset. The unit itself is still above 2.2 mV at tt and
        ff, which is on signoff/pending with the trim step.
+   * - L1
+     - At ss, -20 C, 1.62 V the gate nodes do not track VIN: they end each track phase
+       0.15 to 0.3 V away, and at tt large steps leave 1 to 3 codes of error.
+     - high
+     - Switches that settle each gate node to 1.9 mV of its source after a 0.3 V step at
+       every tap, corner and temperature end, or bottom-plate sampling.
+     - Later: the slice bench's track_error_mv (project row 1.9 mV). A whole-circuit run
+       outside the repository (ss, -20 C, 1.62 V, trims at 0) measured the lag that
+       signoff/pending gives under codes_corners and delay_codes.
+   * - L2
+     - The comparator is too slow at ss, -20 C: the latch crosses mid-rail 1.2 to 1.3 ns
+       after CK with 48 mV of input.
+     - high
+     - More tail current, less capacitance on the integrating nodes, the tail source in
+       saturation at T1.
+     - Later: the delay bench prints the comparator's own delay (project row 1.2 ns at
+       ss). delay_slow is on signoff/pending.
+   * - L3
+     - No 4-bit unit gives both range and residual: the unit spreads from 1.5 to 3.9 mV
+       and the untrimmed sigma is 5.6 to 6.4 mV.
+     - high
+     - Sigma of 3.5 mV or less, a unit of 1.0 to 2.2 mV for the first step at every
+       corner and tap.
+     - slice bench rows trim_step, trim_range_covers and residual_offset at 12 samples.
+       The trim_step row moves to the first step in 1.0 to 2.2 mV with the new slice
+       (later).
+   * - L4
+     - The threshold in calibration differs from the one in conversion by 3.8 mV (tt)
+       and 6.4 mV (ff).
+     - high
+     - The charge kept on a gate node must not depend on the mode, or bottom-plate
+       sampling.
+     - slice bench row cal_to_conversion at 12 samples. Later: at T16, and at ff with
+       VIN behind 0 and 100 ohm.
+   * - L5
+     - A systematic offset of -2.9 to -4.5 mV remains at T1.
+     - medium
+     - Trace it and remove it, to 1 mV.
+     - Later: offset_mean_mv with a project row. The mean is on signoff/pending
+       (offset_mean).
+   * - L6
+     - The whole circuit ran four times slower than planned, and CI took about an hour.
+     - medium
+     - Fewer device instances (one instance a trim bit), solver settings that hold
+       accuracy, three or more whole circuits at once.
+     - The adc and slice benches print each ngspice run's wall and CPU time and its cost
+       a cycle, and the README's CI table gives each bench's times from the clean-clone
+       log. The 8-minute target for each whole-circuit run is not met yet.
+   * - L7
+     - The slice bench never looks mid-range.
+     - medium
+     - Three slices, at T1, T16 and T31, in every slice-bench figure.
+     - Later: the slice bench at T16.
+   * - L8
+     - Pending reasons named late decisions where the gate-node lag of L1 is the first
+       cause.
+     - low
+     - Each reason says what was measured.
+     - signoff/pending, whose reasons for the ss rows now give the measured lag.
+   * - F1
+     - In weak inversion the trim is not linear over 15 units, so 15 units give less
+       than 15 times the first step.
+     - high
+     - The range is judged as measured at codes +15 and -15, at least 14.4 mV.
+     - The slice bench measures the thresholds at +15 and -15 (trim_range_covers).
+       Later: the range row of 14.4 mV.
+   * - F2
+     - The wider switch that L1 needs scales the mode-dependent charge of L4.
+     - high
+     - L4 measured at ff behind 0 and 100 ohm, and bottom-plate sampling if the switch
+       cannot hold 1 mV.
+     - Later, with the new sampling switches.
+   * - F3
+     - The delay bench at trims of +15 and -15 shifted the input by an assumed unit, so
+       the comparators never saw 0.5 LSB on the heavy node.
+     - high
+     - The heavy-node case ties TP and TN both at 15, so the threshold stays at the tap
+       and both nodes carry the whole bank.
+     - delay bench, trims at 0 and both words at 15, rows delay_slow and delay_codes at
+       ss, -20 and 100 C.
+   * - F4
+     - At 500 MS/s a 0.3 V step cannot settle to 1.9 mV behind 100 ohm and 1.5 pF.
+     - medium
+     - The 0.3 V rule holds at 250 MS/s, and at 500 MS/s the stretch rows judge the
+       ramp.
+     - adc bench at 500 MS/s, stretch rows codes_500 and monotonic_500.
+   * - F5
+     - The CI budget rested on run times that the named measures did not reach.
+     - medium
+     - Every bench budgeted from its measured cost a cycle.
+     - As for L6: the cost a cycle in the benches' logs and the README's CI table.
