@@ -17,7 +17,7 @@ RAMP_SAMPLES = 64
 RAMP_LOW, RAMP_HIGH = 0.70, 1.30
 POST_CAL_CYCLES = 4
 RESET_CYCLES = 2.3         # release between two edges
-RAMP_START_CYCLE = 3       # two conversions pass before the ramp starts
+RAMP_START_CYCLE = 6       # run 2 lets the bias, the taps and the first decisions settle first
 WHOLE_CIRCUIT_SLOTS = 4    # 2.5 GB each; with the delay bench's two runs, six whole circuits fit in 24 GB
 SAVED = ["v(clk)", "v(rst_n)", "v(cal_done)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "v(d4)",
          "v(supply)", "i(vvdd)", "v(refh_src)", "i(vvrefh)", "v(refl_src)", "i(vvrefl)"]

@@ -116,6 +116,10 @@ Benches and co-simulation
   same trim codes, CAL_DONE within 7 ps, the same codes after calibration and the power
   within 0.4 %. The slice bench's calibration at ss took 27 s in place of 61 s and chose the
   same trim codes in all four samples tried (signoff sim, samples 1 to 4).
+* To shorten the ramp run we started the ramp 3 cycles after time zero in place of 6. At
+  ss the first three samples then read 31 before the codes began at 0, which added a code
+  reversal (clean-clone CI run of 2026-12-23 from 06:44). The first decisions after the
+  operating point are not settled at ss, so the ramp starts at cycle 6 again.
 * On the same deck, five runs at once, we also tried solver settings against a run with
   none (130 s): `method=gear` took 170 s, a 100 ps maximum step 122 s, `trtol=10` 126 s and
   `reltol=2e-3` 107 s. `bypass=1` took 92 s against 104 s in a pair of runs, but flipped
