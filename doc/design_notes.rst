@@ -125,6 +125,9 @@ Benches and co-simulation
   `reltol=2e-3` 107 s. `bypass=1` took 92 s against 104 s in a pair of runs, but flipped
   slice 16's decision with VIN on its threshold. None of them is used, because the gains
   are small or come from looser tolerances.
+* With these changes, the delay bench on KLU and the encoder's cold end judged on the ss
+  run, the clean-clone CI run of 2026-12-23 from 07:13 took 30 minutes and 198 CPU-minutes,
+  against 58 minutes before. The README's CI table gives each bench's share.
 
 Open failures
 -------------
@@ -132,16 +135,23 @@ Open failures
 These are met in the first whole-circuit runs and are not fixed yet. Each is on
 signoff/pending.
 
-* At ss the delay bench reads wrong codes in most cycles and the last output bit settles
-  3.4 to 3.5 ns after the clock pin's edge (schematic, 1.62 V, -20 and 100 C). The
-  comparators at T1 need 1.3 to 2.1 ns at ss, which leaves too little for the encoder and
-  the clock buffer. The same late decisions give one wrong code after CAL_DONE at ss in
-  the adc bench, and the ramp at ss misses 22 codes with 3 reversals, with whole groups of
-  samples stuck on one code (doc/transfer_ss.png). The cause inside the chain has not been
-  traced yet.
-* At 500 MS/s (tt) the search drove every trim code to full scale in one run, and ngspice
-  stopped without a message in another. The cause has not been found. The 500 MS/s rows
-  are stretch rows.
+* At ss the delay bench reads wrong codes in 17 of 18 cycles and the last output bit
+  settles 3.39 ns (-20 C) and 3.25 ns (100 C) after the clock pin's edge, and the ramp at
+  ss misses 16 codes with 2 reversals, stuck at code 5 for 22 samples
+  (doc/transfer_ss.png), in the clean-clone CI run of 2026-12-23 from 07:13. We saved
+  gate_p of slices 1, 16 and 31 in a whole-circuit run with every trim at 0 at ss, -20 C,
+  1.62 V, outside the repository. After a 0.3 V step in VIN the gate nodes end the first
+  track phase 0.15 to 0.2 V away, and a later track phase removes only 11 to 13 % of the
+  error near VIN = 1.0 V, against 60 to 66 % near 0.71 V and 77 to 84 % near 1.28 V. The
+  sampling switches barely conduct at mid-range there, which is the first cause of the ss
+  failures. At tt a whole-circuit run with every trim at 0 showed slices 8, 9 and 10
+  reaching the right decision one cycle after another after a 0.28 V step. The switches
+  are to be redesigned.
+* At ss the first conversion flagged valid after calibration reads 31 for a held input of
+  code 16, and the three after it are right. Its cause is not traced.
+* At 500 MS/s (tt) the calibration leaves conversions of 31 and 7 for a held input of code
+  16, and the ramp reads 31 in every sample. The cause has not been found. The 500 MS/s
+  rows are stretch rows.
 * In the slice bench the search sometimes ends one or two codes away from what the
   bisected thresholds say it should (T1 of sample 6 at tt ends at +1 with the calibration
   threshold at -4.3 mV). The bisection reads the second decision after an operating point,

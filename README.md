@@ -22,14 +22,10 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ## Results
 
-All figures come from schematic simulations (no block is drawn yet) of `make test`, that is
-`signoff run signoff/latchtree.toml`, run on a clean clone on 2026-12-23 from 00:07 UTC. In
-that run the ff adc bench was killed by the kernel for lack of memory, because other
-whole-circuit runs shared the machine, so its cal_cycles and post_cal_errors figures at ff
-come from the full run in the work tree of 2026-12-22 from 23:11 UTC. The delay figures come
-from `signoff sim signoff/latchtree.toml delay --corner ss` of 2026-12-22, and the slice's
-0.7 mV without mismatch from `signoff sim signoff/latchtree.toml slice --corner tt --samples 0`
-of 2026-12-22. Slice figures at ss and ff are the worst over the 12 mismatch samples.
+Every figure comes from schematic simulations (no block is drawn yet) in one run of
+`make test`, that is `signoff run signoff/latchtree.toml`, on a clean clone of commit 993d0d2
+on 2026-12-23 from 07:13 UTC. Slice figures at each corner are the worst over its 12
+mismatch samples, and the delay figures come from the ss corner at 1.62 V.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -37,39 +33,56 @@ of 2026-12-22. Slice figures at ss and ff are the worst over the 12 mismatch sam
 | monotonic_tt: code reversals on the ramp | 0 | 0 | tt | met |
 | cal_cycles: clock cycles from RST_N to CAL_DONE | 48 | 44 | tt, ss, ff | met |
 | post_cal_errors: wrong codes flagged valid after calibration | 0 | 0 (tt, ff), 1 (ss) | ss | open |
-| codes_corners, monotonic_corners: missing codes and reversals | 0, 0 | 22 and 3 (ss) | ss | open |
-| power_tt: power converting, 1.8 V, 27 C | 8 mW | 3.74 mW | tt | met |
-| residual_offset: after trim, every sample, T1 and T31 | 4 mV | 6.6 (tt), 3.6 (ss), 9.6 (ff) | ff | open |
-| offset_sigma_untrimmed (stretch): sigma before trim, T1 | printed | 5.6 to 6.4 mV (mean -2.9 to -4.5 mV) | all | printed |
-| trim_range_covers: mean +- 3 sigma of offset over range | +-0.8 | -0.94 | ss | open |
-| trim_step: one trim unit, T1 and T31 | 2.0 to 3.0 mV | 2.68 to 2.89 (tt), 1.50 (ss), 3.90 (ff) | ss, ff | open |
-| cal_to_conversion: conversion minus calibration threshold | 1 mV | 0.7 (tt, no mismatch), 3.8 (tt), 6.4 (ff) | ff | open |
-| delay_slow: clock pin to last bit of B valid | 3.2 ns | 3.49 | ss, -20 C | open |
-| encoder_delay: Q edge to last bit valid | 1.0 ns | 0.79 | ss, -20 C | met |
-| clock_delay: CLK pin to CK at the far slice | 0.55 ns | 0.43 | ss, 100 C | met |
+| codes_corners, monotonic_corners: missing codes and reversals | 0, 0 | 0 and 0 (tt, ff), 16 and 2 (ss) | ss | open |
+| power_tt: power converting, 1.8 V, 27 C | 8 mW | 3.75 mW | tt | met |
+| residual_offset: after trim, every sample, T1 and T31 | 4 mV | 5.9 (tt), 4.2 (ss), 9.95 (ff) | ff | open |
+| offset_sigma_untrimmed (stretch): sigma before trim, T1 | printed | 6.9 (tt), 6.5 (ss), 7.9 mV (ff), mean -3.6 to -4.6 mV | all | printed |
+| trim_range_covers: mean +- 3 sigma of offset over range | +-0.8 | -0.85 (tt), -1.33 (ss), -0.64 (ff) | ss | open |
+| trim_step: one trim unit, T1 and T31 | 2.0 to 3.0 mV | 2.67 to 2.92 (tt), 1.56 to 1.88 (ss), 3.58 to 3.87 (ff) | ss, ff | open |
+| cal_to_conversion: conversion minus calibration threshold | 1 mV | 3.7 (tt), 3.0 (ss), 6.0 (ff) | ff | open |
+| delay_slow: clock pin to last bit of B valid | 3.2 ns | 3.39 (-20 C), 3.25 (100 C) | ss | open |
+| delay_codes: wrong codes in the delay bench | 0 | 17 of 18 at each temperature | ss | open |
+| encoder_delay, encoder_delay_hot: Q edge to last bit valid | 1.0 ns | 0.79 (-20 C), 0.77 (100 C) | ss | met |
+| clock_delay: CLK pin to CK at the far slice | 0.55 ns | 0.42 to 0.43 | ss | met |
 | cks_lead: CKS falling ahead of CK rising | 80 to 150 ps | 90 to 142 | all | met |
 | ladder_power | 0.3 mW | 0.295 | tt | met |
+| codes_500, monotonic_500 (stretch): the ramp at 500 MS/s | 0, 0 | 31 and 0 (every code reads 31) | tt | printed |
+| bit_spread (stretch): output-valid spread of the five bits | 200 ps | 278 | ss, -20 C | printed |
 | sndr_model, model_agrees, logic and flow rows | | not built | | open |
 
 signoff/pending gives the reason for each open row. doc/transfer_tt.png and
-doc/transfer_ss.png are the ramps of that run, drawn by scripts/plot_transfer.py.
-
-That run was stopped before its verdict. With every failing row on signoff/pending the
-verdict is SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is.
+doc/transfer_ss.png are the ramps of that run, drawn by scripts/plot_transfer.py. With every
+failing row on signoff/pending the verdict is SIGNOFF OPEN, which is not a sign-off: only
+SIGNOFF PASS is.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | calibrates and converts the ramp at the typical corner, prints the figures and draws the transfer curve to build/transfer_tt.png |
-| `make test` | builds the logic's co-simulation, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending and the wall time |
+| `make test` | builds the logic's co-simulation, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending, the wall time and the CPU time |
 
-`make test` is what CI runs (.ci/run). A whole run is long because each adc run simulates
-the whole transistor circuit for about 500 ns with the logic in d_cosim, and each such run
-takes about 3.6 GB, so the adc bench runs at most two at once. The first full run in the work
-tree took 2401 s and stopped the adc runs at their 40-minute time-out. The clean-clone run of
-2026-12-23 had finished every bench but the delay bench after 47 minutes, when it was stopped
-to free the machine, so no complete wall time is recorded yet. It is above the 45-minute aim.
+`make test` is what CI runs (.ci/run).
+
+## CI time
+
+The run above took 30 minutes on 8 cores from the clone to the verdict, 1805 s of it in
+`signoff run`, and 198 CPU-minutes in all (196.4 user, 1.8 system), against 45 minutes and
+200 CPU-minutes. That leaves little margin on CPU time. signoff runs eight simulations at
+once, and the whole-circuit runs then slow each other down: a copy of the calibration deck
+at tt took about 400 s of CPU alone, outside CI, and 621 s in this run. The adc and slice
+benches print each ngspice run's wall and CPU time to their logs. The times of the plain
+decks are the spans from each deck to its log, and their CPU time is at most that, because
+ngspice runs on one thread.
+
+| Bench | Runs | Wall a run (s) | CPU, all runs (min) | Cost a cycle |
+|---|---|---|---|---|
+| adc | 4: tt, ss, ff, and tt at 500 MS/s | 958 to 1514 | 89.8 | calibration 8.3 to 11.3 s, ramp 6.9 to 12.7 s of CPU |
+| slice | 36: 12 samples at tt, ss and ff | 100 to 150 | 70.7 | calibration 0.7 to 1.2 s, bisection 0.5 to 1.1 s of CPU |
+| encoder | 4: tt, ss, ff, and ss at 100 C | 286 to 333 | at most 20.7 | |
+| delay | 2: ss at -20 and 100 C | 478 to 492 | at most 16.2 | |
+| clkbuf | 5 | 2 to 4 | at most 0.2 | |
+| ladder | 1 | 5 | at most 0.1 | |
 
 ## Tools
 
@@ -99,5 +112,7 @@ scripts/gen_netlists.py, and `make` fails when they differ from what it writes.
 Everything that is not met or not built yet is listed, with its reason, in signoff/pending,
 which CI prints. In short: the slice layout (so every row on the extracted slice), the
 real-number model and its SNDR and agreement rows, the logic's self-checking bench, reset
-test and flow, the planted faults, and the trim step, which spreads from 1.5 mV (ss, cold)
-to 3.8 mV (ff, hot) against 2.0 to 3.0 mV.
+test and flow, the planted faults and the datasheet. On the schematic, the gate nodes of the
+sampling mux do not track VIN at ss, -20 C, 1.62 V, which breaks the ss ramp and the delay
+bench's codes, and the trim step spreads from 1.56 mV (ss, cold) to 3.87 mV (ff, hot)
+against 2.0 to 3.0 mV.
