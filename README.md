@@ -24,7 +24,7 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 Every figure comes from schematic simulations (no block is drawn yet) in one run of
 `make test`, that is `signoff run signoff/latchtree.toml`, on a clean clone of commit 993d0d2
-on 2026-12-23 from 07:13 UTC. Slice figures at each corner are the worst over its 12
+on 2026-12-23 from 07:13 UTC. Slice figures at each corner are the worst over the 12
 mismatch samples, and the delay figures come from the ss corner at 1.62 V.
 
 | Row | Limit | Figure | Corner | Status |
