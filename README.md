@@ -68,7 +68,9 @@ SIGNOFF PASS is.
 
 The run above took 30 minutes on 8 cores from the clone to the verdict, 1805 s of it in
 `signoff run`, and 198 CPU-minutes in all (196.4 user, 1.8 system), against 45 minutes and
-200 CPU-minutes. That leaves little margin on CPU time. signoff runs eight simulations at
+200 CPU-minutes. That leaves little margin on CPU time, which moves with how the runs
+overlap: a second clean-clone run, of commit 600ea08 (which changes only documents and
+signoff/pending), took 28 minutes and 188 CPU-minutes. signoff runs eight simulations at
 once, and the whole-circuit runs then slow each other down: a copy of the calibration deck
 at tt took about 400 s of CPU alone, outside CI, and 621 s in this run. The adc and slice
 benches print each ngspice run's wall and CPU time to their logs. The times of the plain
