@@ -72,7 +72,7 @@ The run above took 30 minutes on 8 cores from the clone to the verdict, 1805 s o
 overlap: a second clean-clone run, of commit 600ea08 (which changes only documents and
 signoff/pending), took 28 minutes and 188 CPU-minutes. signoff runs eight simulations at
 once, and the whole-circuit runs then slow each other down: a copy of the calibration deck
-at tt took about 400 s of CPU alone, outside CI, and 621 s in this run. The adc and slice
+at tt took about 400 s of CPU alone, outside CI, and 621 s in the first run. The adc and slice
 benches print each ngspice run's wall and CPU time to their logs. The times of the plain
 decks are the spans from each deck to its log, and their CPU time is at most that, because
 ngspice runs on one thread.
