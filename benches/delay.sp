@@ -98,7 +98,6 @@ set points = "0 $&volts"
 let sample = 1
 while sample < 9
   let edge = sample * period + 1n
-  let volts = low + level[sample - 1] * lsb
   set points = "$points $&edge $&volts"
   let edge = edge + 0.1n
   let volts = low + level[sample] * lsb

@@ -83,8 +83,8 @@ Benches and co-simulation
   the next one. The bisection's loop variables are made before the first transient.
 * The whole circuit takes about 3.6 GB in ngspice with the kit's models, and six such runs
   at once (four adc, two delay) ran the 24 GB machine out of memory, which killed runs
-  without a message. The adc bench now waits for one of two places before it starts
-  ngspice, so at most four whole circuits run together.
+  without a message. The adc bench waits for one of a few places before it starts ngspice:
+  two at first, four since each trim bit became one instance (2.45 GB a run).
 * KLU halved a 20 ns whole-circuit run at tt against the sparse solver, so the adc bench
   uses it. In the slice bench it stopped some calibration runs with "timestep too small",
   so that bench keeps the default. The delay bench at ss ran for more than 30 minutes with

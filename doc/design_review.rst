@@ -60,8 +60,9 @@ on signoff/pending.
      - The slow-corner delay had no margin, and trims at zero never time the heaviest node.
      - medium
      - Budgets of 0.55, 1.2 and 1.0 ns for clock buffer, StrongARM and encoder.
-     - delay bench with trims at 0, +15 and -15, rows delay_slow and delay_codes at ss,
-       -20 and 100 C. Both are open: the last bit settles 3.4 to 3.5 ns after the clock pin.
+     - delay bench with trims at 0 and with both words at 15 (F3), rows delay_slow and
+       delay_codes at ss, -20 and 100 C. Both are open: the last bit settles 3.25 to 3.39 ns
+       after the clock pin.
    * - R7
      - Aperture spread along the ladder could take SNDR under 28 dB.
      - medium
