@@ -105,11 +105,13 @@ while sample < 9
   let sample = sample + 1
 end
 alter @vvin[pwl] = [ $points ]
-save v(clk) v(b0) v(b1) v(b2) v(b3) v(b4)
+save v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
++ v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
 
 * TRIMS AT ZERO
 tran 20p 42n
-wrdata delay_zero.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4)
+wrdata delay_zero.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
++ v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
 
 * HEAVY NODES
 * Both trim words at 15 load both integrating nodes with the whole bank and leave the
@@ -118,6 +120,7 @@ wrdata delay_zero.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4)
 alter vtp dc = $&high
 alter vtn dc = $&high
 tran 20p 42n
-wrdata delay_heavy.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4)
+wrdata delay_heavy.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
++ v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
 .endc
 .end

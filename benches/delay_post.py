@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the delay bench: clock edge to the last output bit settled, bit spread and code check."""
+"""Figures of the delay bench: clock edge to the last output bit settled, bit spread, code check and comparator delay."""
 import os
 import sys
 from pathlib import Path
@@ -7,7 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-NAMES = ["clk", "b0", "b1", "b2", "b3", "b4"]
+SLICES = [1, 16, 31]
+NAMES = ["clk", "b0", "b1", "b2", "b3", "b4", "ck"] + [f"{side}{k}" for k in SLICES for side in ("q", "qb")]
 RUNS = ["delay_zero.txt", "delay_heavy.txt"]
 # expected code of the sample taken at each clock edge, from the deck's input schedule
 EXPECTED = [15, 15, 16, 15, 0, 1, 0, 30, 31, 30]
@@ -37,12 +38,36 @@ def cycle_figures(time, wave, vdd, expected):
     return results
 
 
+def comparator_delays(time, wave, vdd, samples):
+    """CK at the slices to the first SR output that moves, for each slice whose decision changed.
+
+    The sample at clock edge n is decided while CK is high after that edge; a slice that keeps
+    its decision moves neither output and gives no delay.
+    """
+    rises = measure.crossings(time, wave["ck"], vdd / 2, rising=True)
+    if rises.size < samples + 1:
+        raise measure.MeasureError(f"{rises.size} CK edges, expected {samples + 1}")
+    delays = []
+    for index in range(samples):
+        start, stop = rises[index], rises[index + 1]
+        sample = []
+        for k in SLICES:
+            moves = [t for side in ("q", "qb") for rising in (True, False)
+                     for t in measure.crossings(time, wave[f"{side}{k}"], vdd / 2, rising) if start < t < stop]
+            if moves:
+                sample.append(min(moves) - start)
+        delays.append(sample)
+    return delays
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    worst_valid, worst_spread, errors = 0.0, 0.0, 0
+    worst_valid, worst_spread, errors, decisions = 0.0, 0.0, 0, []
     for run in RUNS:
         time, wave = measure.read_wrdata(folder / run, NAMES)
+        for sample in comparator_delays(time, wave, vdd, len(EXPECTED))[FIRST_JUDGED:]:
+            decisions += sample
         for result in cycle_figures(time, wave, vdd, EXPECTED)[FIRST_JUDGED:]:
             errors += result["code"] != result["expected"]
             if result["valid"] is not None:
@@ -51,9 +76,12 @@ def main():
                 worst_spread = max(worst_spread, result["spread"])
     if worst_valid == 0.0:
         raise measure.MeasureError("no output bit moved")
+    if not decisions:
+        raise measure.MeasureError("no comparator changed its decision")
     print(f"t_valid_ns = {worst_valid * 1e9:.4f}")
     print(f"bit_spread_ps = {worst_spread * 1e12:.2f}")
     print(f"code_errors = {errors}")
+    print(f"comparator_delay_ns = {max(decisions) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slice bench: two mismatched slices at T1 and T31 calibrated by the real search, then their thresholds."""
+"""Slice bench: three mismatched slices at T1, T16 and T31 calibrated by the real search, then their thresholds."""
 import re
 import sys
 from pathlib import Path
@@ -11,16 +11,19 @@ import spice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "cosim" / "latchtree_cosim.vvp"
 
-SLICES = {"a": 1, "b": 31}          # bench name and ladder tap
+SLICES = {"a": 1, "m": 16, "b": 31}  # bench name and ladder tap
 VIN_SHARE = ("3.1k", "16f")         # one slice's share of a 100 ohm source and its pad
-IDLE_SLICES = 29
+# sampled nodes against their sources at the sampling instant, in conversion
+TRACKED = (("gate_p", "vin"), ("gate_n", "tap"))
+CAL_SWITCH_GATES = {"en_cal", "en_cal_b", "dis_cal"}   # gate nets of the switch that feeds the tap in calibration
+IDLE_SLICES = 28
 IDLE_CK_LOAD = 10e-15               # estimated gate load of one idle slice on CK
 IDLE_CKS_LOAD = 4e-15
 IDLE_VBN_LOAD = 50e-15              # tail source gate of one idle slice
-CYCLES_PER_DECISION = 2
-STEPS = 9
-WINDOW = 0.04                       # bisection half-width around the expected threshold, V
-STEP_CODE = 15
+SETTLE_CYCLES = 3
+READ_FRACTION = 0.55                # decisions are read and sources moved this far into a cycle
+TRACK_STEP = 0.3                    # V, the step that every gate node must settle after
+TRACK_LANDING = {"a": 0.7281, "m": 1.0094, "b": 1.2906}   # half an LSB above each tap
 
 
 def figures(log, names):
@@ -52,9 +55,18 @@ def probed_netlist(env):
     if not body:
         raise measure.MeasureError("no slice subcircuit in the netlist")
     slice_text = body.group(0)
-    patched, count = re.subn(r"^(Xtg_cal_[np] \S+ \S+) VTAP ", r"\1 vtap_probe ", slice_text, flags=re.MULTILINE)
-    if count != 2:
-        raise measure.MeasureError(f"expected the two devices of the calibration gate, found {count}")
+    # Devices are found by their nets, because an extracted slice renames and splits them
+    lines, count = [], 0
+    for line in slice_text.splitlines():
+        fields = line.split()
+        if (len(fields) > 5 and fields[0][0] in "Xx" and fields[2] in CAL_SWITCH_GATES
+                and "VTAP" in (fields[1], fields[3])):
+            fields[1:4:2] = ["vtap_probe" if node == "VTAP" else node for node in fields[1:4:2]]
+            line, count = " ".join(fields), count + 1
+        lines.append(line)
+    if count < 2:
+        raise measure.MeasureError(f"expected the devices of the calibration switch, found {count}")
+    patched = "\n".join(lines)
     probe = ("Vprobe vtap_shift VTAP dc 0\n"
              "Eprobe_noise vtap_probe vtap_shift slice_noise 0 1\n")
     patched = re.sub(r"^\.ends", probe + ".ends", patched, flags=re.MULTILINE)
@@ -131,11 +143,12 @@ def calibrate(env, netlist, sigma):
     period = env["period"]
     release = 2.3 * period
     stop = release + 46 * period         # the search ends 44 cycles after release
-    q = " ".join({1: "qa", 31: "qb"}.get(k, "qidle") for k in range(1, 32))
+    channels = {tap: name for name, tap in SLICES.items()}
+    q = " ".join(f"q{channels[k]}" if k in channels else "qidle" for k in range(1, 32))
     trims = []
     for word in ("tp", "tn"):
         for k in range(1, 32):
-            name = {1: "a", 31: "b"}.get(k)
+            name = channels.get(k)
             trims += [f"{word}{name}{j}" if name else f"{word}idle{k}_{j}" for j in (3, 2, 1, 0)]
     deck = ("* slice calibration by the real search\n"
             + analog(env, netlist)
@@ -169,7 +182,7 @@ meas tran done when v(cal_done)={env['vdd'] / 2} rise=1
 
 
 def trim_codes(text):
-    """Signed trim of the T1 and T31 channels from the logic's dump: positive raises the threshold."""
+    """Signed trim of the bench's channels from the logic's dump: positive raises the threshold."""
     fields = text.split()
     if len(fields) != 2:
         raise measure.MeasureError("trim code file: expected two hex words")
@@ -185,82 +198,174 @@ def trim_codes(text):
 
 
 # THRESHOLDS
-def thresholds(env, netlist, phases):
-    """Bisect each phase's swept source for both slices at once; one ngspice run for all phases."""
+def steady_state(env, netlist, phases, track=None):
+    """Bisect each phase's swept source for every slice at once, in one continuous transient.
+
+    The run stops once a cycle, after the sample's decision has settled and before the next
+    track phase, reads each slice's decision, moves the swept sources and resumes, so every
+    decision follows exactly one track phase as in conversion and no decision follows an
+    operating point. A phase may centre its window on an earlier phase's threshold.
+    """
     period = env["period"]
-    stop = CYCLES_PER_DECISION * period
-    read = stop - 0.1 * period
     vdd = env["vdd"]
-    # ngspice keeps a vector in the plot that was current when it was first made, so every
-    # loop variable is made before the first transient to live in the constant plot
+    at = [READ_FRACTION * period]
     control = ["let step = 0"]
     for name in SLICES:
-        control += [f"let {variable}{name} = 0" for variable in ("lo", "hi", "mid")]
+        control += [f"let {variable}{name} = 0" for variable in ("lo", "hi", "mid", "dec", "first", "last")]
         control += [f"let {phase['label']}{name} = 0" for phase in phases]
-    control += ["save " + " ".join(f"v(q{name})" for name in SLICES) + " " +
-               " ".join(f"v(t{tap})" for tap in SLICES.values()),
-               "tran 10p 1n",
-               *(f"meas tran tap{name} find v(t{tap}) at=0.9n" for name, tap in SLICES.items()),
-               *(f"echo bisect_tap{name} = $&tap{name}" for name in SLICES)]
+    saved = [f"v(q{name})" for name in SLICES] + [f"v(t{tap})" for tap in SLICES.values()]
+    if track:
+        saved += ["v(cks)"] + [f"v(vin{name})" for name in SLICES]
+        saved += [f"v(x{name}.{node})" for name in SLICES for node, _ in TRACKED]
+
+    def advance(cycles):
+        at[0] += cycles * period
+        return [f"stop when time = {at[0]:.6e}", "resume"]
+
+    at[0] += SETTLE_CYCLES * period
+    control += ["save " + " ".join(saved), f"stop when time = {at[0]:.6e}", "TRAN_PLACEHOLDER"]
+    control += [f"let tap{name} = v(t{tap})[length(v(t{tap})) - 1]" for name, tap in SLICES.items()]
+    control += [f"echo bisect_tap{name} = $&tap{name}" for name in SLICES]
+
+    # tracking after a large step: the gate nodes at the sampling instant against their sources
+    if track:
+        for label, before in track.items():
+            for name in SLICES:
+                control.append(f"alter vvin{name} dc = {before[name]:.6f}")
+            control += advance(SETTLE_CYCLES)
+            for name in SLICES:
+                control.append(f"alter vvin{name} dc = {TRACK_LANDING[name]:.6f}")
+            control += advance(1)
+            for name, tap in SLICES.items():
+                for node, source in TRACKED:
+                    key = f"{label}{name}_{node}"
+                    level = f"{0.9 * vdd:.4f}"
+                    source_node = f"vin{name}" if source == "vin" else f"t{tap}"
+                    control += [f"meas tran g{key} find v(x{name}.{node}) when v(cks)={level} fall=LAST",
+                                f"meas tran s{key} find v({source_node}) when v(cks)={level} fall=LAST",
+                                f"let e{key} = g{key} - s{key}",
+                                f"echo track_{key} = $&e{key}"]
+
     for phase in phases:
         label = phase["label"]
         control.append(f"alter vcal dc = {vdd if phase['cal'] else 0}")
         for name in SLICES:
-            trim = phase["trim"][name]
+            trim = phase["trim"](name) if callable(phase["trim"]) else phase["trim"][name]
             for j in range(4):
                 up = vdd if trim > 0 and (trim >> j) & 1 else 0
                 down = vdd if trim < 0 and ((-trim) >> j) & 1 else 0
                 control.append(f"alter vtp{name}{j} dc = {up}")
                 control.append(f"alter vtn{name}{j} dc = {down}")
             control.append(f"alter {phase['fixed'](name)} dc = {phase['fixed_value'](name)}")
-            centre = phase["centre"](name)
-            control.append(f"let lo{name} = {centre - phase['width']:.6f}")
-            control.append(f"let hi{name} = {centre + phase['width']:.6f}")
-        control.append("let step = 0")
-        control.append(f"while step < {STEPS}")
-        for name in SLICES:
-            control.append(f"  let mid{name} = (lo{name} + hi{name}) / 2")
-            control.append(f"  alter {phase['swept'](name)} dc = $&mid{name}")
-        control.append(f"  tran 50p {stop:.4e}")
-        for name in SLICES:
-            # q high means the comparator saw its input above threshold
-            control += [f"  meas tran dec{name} find v(q{name}) at={read:.4e}",
-                        f"  if dec{name} > {vdd / 2}",
-                        f"    let {phase['high_moves']}{name} = mid{name}",
-                        "  else",
-                        f"    let {phase['low_moves']}{name} = mid{name}",
-                        "  end"]
-        control += ["  let step = step + 1", "end"]
+            control.append(f"let lo{name} = {phase['centre'](name)} - {phase['width']:.6f}")
+            control.append(f"let hi{name} = {phase['centre'](name)} + {phase['width']:.6f}")
+            control += [f"let first{name} = lo{name}", f"let last{name} = hi{name}",
+                        f"alter {phase['swept'](name)} dc = $&lo{name}"]
+        control += advance(SETTLE_CYCLES)
+        for _ in range(phase["steps"]):
+            for name in SLICES:
+                control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
+                control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
+            control += advance(1)
+            for name in SLICES:
+                # q high means the comparator saw its input above threshold, so the bound above moves down
+                control += [f"let dec{name} = v(q{name})[length(v(q{name})) - 1]",
+                            f"if dec{name} > {vdd / 2}",
+                            f"  let hi{name} = mid{name}",
+                            "else",
+                            f"  let lo{name} = mid{name}",
+                            "end"]
         for name in SLICES:
             control += [f"let {label}{name} = (lo{name} + hi{name}) / 2",
-                        f"echo bisect_{label}{name} = $&{label}{name}"]
+                        f"echo bisect_{label}{name} = $&{label}{name}",
+                        f"echo window_{label}{name} = $&first{name} $&last{name}"]
+
+    stop = at[0] + 0.1 * period
+    control[control.index("TRAN_PLACEHOLDER")] = f"tran 50p {stop:.6e}"
     sources = []
     for name in SLICES:
         for j in range(4):
             sources += [f"Vtp{name}{j} tp{name}{j} 0 dc 0", f"Vtn{name}{j} tn{name}{j} 0 dc 0"]
-    deck = ("* slice thresholds by bisection\n" + analog(env, netlist)
+    deck = ("* slice thresholds in the clocked steady state\n" + analog(env, netlist)
             + "\n* TRIMS AND MODE\n" + "\n".join(sources) + "\nVcal cal 0 dc 0\n"
             + noise_source(env, 0.0)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    cycles = len(phases) * STEPS * CYCLES_PER_DECISION + 1e-9 / period
-    log = spice.run(env["dir"] / "thresholds", "thresholds", deck, cycles=cycles)
+    label = "thresholds" if track else "trimmed"
+    log = spice.run(env["dir"] / label, label, deck, cycles=stop / period)
     names = [f"tap{name}" for name in SLICES] + [f"{phase['label']}{name}" for phase in phases for name in SLICES]
     values = figures(log, [f"bisect_{name}" for name in names])
-    return {name: values[f"bisect_{name}"] for name in names}
+    result = {name: values[f"bisect_{name}"] for name in names}
+    for phase in phases:
+        for name in SLICES:
+            on_edge(phase, log, f"{phase['label']}{name}", result[f"{phase['label']}{name}"])
+    if track:
+        keys = [f"{label}{name}_{node}" for label in track for name in SLICES for node, _ in TRACKED]
+        errors = figures(log, [f"track_{key}" for key in keys])
+        result.update({f"track_{key}": errors[f"track_{key}"] for key in keys})
+    return result
 
 
-def conversion_phase(label, trim, centre):
-    # VIN above threshold gives q high, so a high decision moves the upper bound down
-    return {"label": label, "cal": False, "trim": trim, "width": WINDOW, "centre": centre,
+def on_edge(phase, log, key, value):
+    """A bisection that ends at either end of its window has not found the threshold."""
+    found = re.findall(rf"^window_{key}\s*=\s*(\S+)\s+(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{key}: expected one window, found {len(found)}")
+    low, high = (float(bound) for bound in found[0])
+    resolution = (high - low) / 2 ** phase["steps"]
+    if min(value - low, high - value) < 1.5 * resolution:
+        raise measure.MeasureError(f"{key}: the threshold {value:.6f} V lies at the end of its window "
+                                   f"{low:.6f} to {high:.6f} V")
+
+
+def conversion_phase(label, trim, centre, width, steps):
+    return {"label": label, "cal": False, "trim": trim, "width": width, "steps": steps, "centre": centre,
             "swept": lambda name: f"vvin{name}", "fixed": lambda name: f"v.x{name}.vprobe",
-            "fixed_value": lambda name: 0, "high_moves": "hi", "low_moves": "lo"}
+            "fixed_value": lambda name: 0}
 
 
-def calibration_phase(label, trim):
-    # the probe raises the positive gate node, so a high decision moves the upper bound down
-    return {"label": label, "cal": True, "trim": trim, "width": WINDOW, "centre": lambda name: 0.0,
-            "swept": lambda name: f"v.x{name}.vprobe", "fixed": lambda name: f"vvin{name}",
-            "fixed_value": lambda name: 1.0, "high_moves": "hi", "low_moves": "lo"}
+def calibration_phase(label, trim, width, steps):
+    # the probe raises the positive gate node, which acts as VIN does in conversion
+    return {"label": label, "cal": True, "trim": trim, "width": width, "steps": steps,
+            "centre": lambda name: "0", "swept": lambda name: f"v.x{name}.vprobe",
+            "fixed": lambda name: f"vvin{name}", "fixed_value": lambda name: 1.0}
+
+
+# FIGURES
+def slice_figures(first, second, codes):
+    """The bench's figures from the thresholds of every slice, in mV.
+
+    The trim moves the threshold by a compressing law, so the largest single step is the one
+    from code 0 to code +1 or -1, and the range on each side is the threshold at code +15 or
+    -15. An offset is judged against the range on the side that corrects it.
+    """
+    labels = {"first": ("tap", "untrimmed", "plus1", "minus1", "plus15", "minus15"), "second": ("trimmed", "calmode")}
+    for table, keys in ((first, labels["first"]), (second, labels["second"])):
+        missing = [f"{key}{name}" for key in keys for name in SLICES if f"{key}{name}" not in table]
+        if missing:
+            raise measure.MeasureError(f"no threshold for {', '.join(missing)}")
+    if not any(key.startswith("track_") for key in first):
+        raise measure.MeasureError("no tracking error")
+    result = {"offset": {}, "steps": [], "ranges": [], "ratio": {}, "residual": 0.0, "shift": 0.0, "track": 0.0}
+    for name, tap in SLICES.items():
+        vtap = first[f"tap{name}"]
+        zero = first[f"untrimmed{name}"]
+        offset = (zero - vtap) * 1e3
+        up = (first[f"plus15{name}"] - zero) * 1e3
+        down = (zero - first[f"minus15{name}"]) * 1e3
+        result["offset"][tap] = offset
+        result["steps"] += [(first[f"plus1{name}"] - zero) * 1e3, (zero - first[f"minus1{name}"]) * 1e3]
+        result["ranges"].append(min(up, down))
+        result["ratio"][tap] = offset / (down if offset > 0 else up)
+        residual = (second[f"trimmed{name}"] - vtap) * 1e3
+        calibrated = second[f"calmode{name}"] * 1e3
+        result["residual"] = max(result["residual"], abs(residual))
+        result["shift"] = max(result["shift"], abs(residual - calibrated))
+        print(f"T{tap}: trim code {codes[name]:+d}, residual {residual:.3f} mV, "
+              f"calibration-mode threshold {calibrated:.3f} mV", file=sys.stderr)
+    for key, value in first.items():
+        if key.startswith("track_"):
+            result["track"] = max(result["track"], abs(value) * 1e3)
+    return result
 
 
 def main():
@@ -270,48 +375,47 @@ def main():
     taps = {name: 0.7 + tap * 0.01875 for name, tap in SLICES.items()}
     zero = {name: 0 for name in SLICES}
     probed = probed_netlist(env)
+    track = {
+        "down": {name: min(taps[name] + TRACK_STEP, 1.3) for name in SLICES},
+        "up": {name: max(taps[name] - TRACK_STEP, 0.7) for name in SLICES},
+    }
 
-    # untrimmed thresholds and the trim law
-    first = thresholds(env, probed, [
-        conversion_phase("untrimmed", zero, lambda name: taps[name]),
-        conversion_phase("up", {name: STEP_CODE for name in SLICES}, lambda name: taps[name] + 0.035),
-        conversion_phase("down", {name: -STEP_CODE for name in SLICES}, lambda name: taps[name] - 0.035),
-    ])
+    # untrimmed thresholds, the trim law and the tracking error
+    def near(label, shift=0.0):
+        return lambda name: f"{label}{name} + {shift}"
+    first = steady_state(env, probed, [
+        conversion_phase("untrimmed", zero, lambda name: f"{taps[name]:.6f}", 0.04, 9),
+        conversion_phase("plus1", lambda name: 1, near("untrimmed", 0.004), 0.008, 7),
+        conversion_phase("minus1", lambda name: -1, near("untrimmed", -0.004), 0.008, 7),
+        conversion_phase("plus15", lambda name: 15, near("untrimmed", 0.03), 0.026, 8),
+        conversion_phase("minus15", lambda name: -15, near("untrimmed", -0.03), 0.026, 8),
+    ], track=track)
 
     # the search, with the noise estimate on the comparator input
     noise = noise_mv(env)
     codes = calibrate(env, probed, noise * 1e-3)
 
     # the calibrated thresholds in conversion and in calibration
-    second = thresholds(env, probed, [
-        conversion_phase("trimmed", codes, lambda name: taps[name]),
-        calibration_phase("calmode", codes),
+    second = steady_state(env, probed, [
+        conversion_phase("trimmed", codes, lambda name: f"{taps[name]:.6f}", 0.012, 8),
+        calibration_phase("calmode", codes, 0.012, 8),
     ])
 
-    worst_residual = 0.0
-    worst_shift = 0.0
-    offsets, ratios = {}, {}
-    for name, tap in SLICES.items():
-        vtap = first[f"tap{name}"]
-        step = (first[f"up{name}"] - first[f"down{name}"]) / (2 * STEP_CODE) * 1e3
-        offset = (first[f"untrimmed{name}"] - vtap) * 1e3
-        residual = (second[f"trimmed{name}"] - vtap) * 1e3
-        calibrated = second[f"calmode{name}"] * 1e3
-        offsets[name] = offset
-        ratios[name] = offset / (STEP_CODE * step)
+    result = slice_figures(first, second, codes)
+    for tap, offset in result["offset"].items():
         print(f"offset_t{tap}_mv = {offset:.4f}")
+    for step in result["steps"]:
         print(f"trim_step_mv = {step:.4f}")
-        print(f"T{tap}: trim code {codes[name]:+d}, residual {residual:.3f} mV, "
-              f"calibration-mode threshold {calibrated:.3f} mV", file=sys.stderr)
-        worst_residual = max(worst_residual, abs(residual))
-        worst_shift = max(worst_shift, abs(residual - calibrated))
-    # A statistic takes one value a sample: the sigma comes from the T1 slice alone, and the
-    # range check takes the larger of the two ratios, which can only widen the spread.
-    print(f"offset_mv = {offsets['a']:.4f}")
-    print(f"offset_over_range = {max(ratios.values(), key=abs):.4f}")
+    for width in result["ranges"]:
+        print(f"trim_range_mv = {width:.4f}")
+    # A statistic takes one value a sample, so offset_mv and offset_over_range take the tap
+    # furthest out, which can only widen the spread.
+    print(f"offset_mv = {max(result['offset'].values(), key=abs):.4f}")
+    print(f"offset_over_range = {max(result['ratio'].values(), key=abs):.4f}")
     print(f"noise_estimate_mv = {noise:.4f}")
-    print(f"residual_mv = {worst_residual:.4f}")
-    print(f"cal_to_conversion_mv = {worst_shift:.4f}")
+    print(f"residual_mv = {result['residual']:.4f}")
+    print(f"cal_to_conversion_mv = {result['shift']:.4f}")
+    print(f"track_error_mv = {result['track']:.4f}")
 
 
 if __name__ == "__main__":

@@ -156,12 +156,46 @@ def test_delay_figures_flag_a_wrong_code():
     assert results[1]["code"] != results[1]["expected"]
 
 
+def comparator_waves(decisions, delays, ck_lag=0.4e-9):
+    """CK of 4 ns and the Q/QB pairs of the three delay-bench slices; slice k's Q settles at
+    delays[k] after CK rises in each cycle where its decision changes, and QB 50 ps later."""
+    cycles = len(decisions)
+    time = np.linspace(0, 4e-9 * cycles + 2e-9, 40001)
+    ck = [t for n in range(cycles + 1) for t in (n * 4e-9 + ck_lag, n * 4e-9 + ck_lag + 2e-9)]
+    wave = {"ck": square(time, ck)}
+    for k in delay_post.SLICES:
+        toggles, level = [], 0
+        for n, decision in enumerate(decisions):
+            if decision[k] != level:
+                toggles.append(n * 4e-9 + ck_lag + delays[k])
+                level = decision[k]
+        wave[f"q{k}"] = square(time, toggles)
+        wave[f"qb{k}"] = square(time, [t + 50e-12 for t in toggles], start_high=True)
+    return time, wave
+
+
+def test_comparator_delay_from_ck_to_the_first_sr_output():
+    decisions = [{1: 0, 16: 1, 31: 0}, {1: 1, 16: 0, 31: 0}, {1: 1, 16: 1, 31: 1}]
+    time, wave = comparator_waves(decisions, {1: 1.1e-9, 16: 0.9e-9, 31: 1.3e-9})
+    delays = delay_post.comparator_delays(time, wave, VDD, 3)
+    assert delays[0] == pytest.approx([0.9e-9], abs=5e-12)
+    assert sorted(delays[1]) == pytest.approx([0.9e-9, 1.1e-9], abs=5e-12)
+    assert sorted(delays[2]) == pytest.approx([0.9e-9, 1.3e-9], abs=5e-12)
+
+
+def test_comparator_delay_needs_every_ck_edge():
+    decisions = [{1: 0, 16: 1, 31: 0}]
+    time, wave = comparator_waves(decisions, {1: 1e-9, 16: 1e-9, 31: 1e-9})
+    with pytest.raises(measure.MeasureError):
+        delay_post.comparator_delays(time, wave, VDD, 3)
+
+
 # SLICE BENCH
 def test_trim_codes_sign_and_channels():
     tp = 5 << 0            # channel 1 raised by 5
     tn = 9 << (4 * 30)     # channel 31 lowered by 9
     codes = slice_bench.trim_codes(f"{tp:031x} {tn:031x}")
-    assert codes == {"a": 5, "b": -9}
+    assert codes == {"a": 5, "m": 0, "b": -9}
 
 
 def test_trim_codes_reject_both_words_or_garbage():
@@ -215,3 +249,89 @@ def test_slice_figures_take_exactly_one_value():
         slice_bench.figures(log, ["bisect_untrimmeda"])
     with pytest.raises(measure.MeasureError):
         slice_bench.figures("bisect_tapa = nonsense\n", ["bisect_tapa"])
+
+
+def slice_thresholds(offsets_mv, residuals_mv, calmode_mv, track_v):
+    """Thresholds of the three bench slices with known offsets, a law of +1.5/-1.2 mV a first step
+    and +16/-15 mV at full code, in V as the decks echo them."""
+    first, second = {}, {}
+    for (name, tap), offset in zip(slice_bench.SLICES.items(), offsets_mv):
+        vtap = 0.7 + tap * 0.01875
+        zero = vtap + offset * 1e-3
+        first.update({f"tap{name}": vtap, f"untrimmed{name}": zero, f"plus1{name}": zero + 1.5e-3,
+                      f"minus1{name}": zero - 1.2e-3, f"plus15{name}": zero + 16e-3, f"minus15{name}": zero - 15e-3})
+    for (name, tap), residual, calmode in zip(slice_bench.SLICES.items(), residuals_mv, calmode_mv):
+        second[f"trimmed{name}"] = 0.7 + tap * 0.01875 + residual * 1e-3
+        second[f"calmode{name}"] = calmode * 1e-3
+    for key, value in track_v.items():
+        first[f"track_{key}"] = value
+    return first, second
+
+
+def test_slice_figures_known_answer():
+    first, second = slice_thresholds([3.0, -4.0, 1.0], [0.5, -2.5, 1.0], [0.2, -2.0, 1.0],
+                                     {"downap": 0.0012, "upmn": -0.0031})
+    result = slice_bench.slice_figures(first, second, {"a": -2, "m": 3, "b": 0})
+    assert result["offset"] == pytest.approx({1: 3.0, 16: -4.0, 31: 1.0}, abs=1e-6)
+    assert result["steps"] == pytest.approx([1.5, 1.2] * 3, abs=1e-6)
+    assert result["ranges"] == pytest.approx([15.0] * 3, abs=1e-6)
+    # a positive offset is corrected downwards, so it is judged against the lower range
+    assert result["ratio"][1] == pytest.approx(3.0 / 15.0, abs=1e-6)
+    assert result["ratio"][16] == pytest.approx(-4.0 / 16.0, abs=1e-6)
+    assert result["residual"] == pytest.approx(2.5, abs=1e-6)
+    assert result["shift"] == pytest.approx(0.5, abs=1e-6)
+    assert result["track"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_slice_figures_pick_the_worst_in_either_order():
+    forward = slice_bench.slice_figures(*slice_thresholds([0, 0, 0], [3.0, -1.0, 0.0], [0, 0, 0], {"upa": 0.001}),
+                                        {"a": 0, "m": 0, "b": 0})
+    backward = slice_bench.slice_figures(*slice_thresholds([0, 0, 0], [0.0, -1.0, 3.0], [0, 0, 0], {"upb": -0.001}),
+                                         {"a": 0, "m": 0, "b": 0})
+    assert forward["residual"] == pytest.approx(3.0) and backward["residual"] == pytest.approx(3.0)
+    assert forward["track"] == pytest.approx(1.0) and backward["track"] == pytest.approx(1.0)
+
+
+def test_slice_figures_refuse_missing_thresholds():
+    first, second = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], {"upa": 0.0})
+    del first["plus15m"]
+    with pytest.raises(measure.MeasureError):
+        slice_bench.slice_figures(first, second, {"a": 0, "m": 0, "b": 0})
+    first, second = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], {})
+    with pytest.raises(measure.MeasureError):
+        slice_bench.slice_figures(first, second, {"a": 0, "m": 0, "b": 0})
+
+
+def test_bisection_at_the_end_of_its_window_fails():
+    phase = {"steps": 8}
+    log = "window_untrimmeda = 0.70 0.74\n"
+    slice_bench.on_edge(phase, log, "untrimmeda", 0.7213)
+    for value in (0.70008, 0.73992):
+        with pytest.raises(measure.MeasureError):
+            slice_bench.on_edge(phase, log, "untrimmeda", value)
+    with pytest.raises(measure.MeasureError):
+        slice_bench.on_edge(phase, "", "untrimmeda", 0.7213)
+
+
+def test_probe_finds_the_calibration_switch_by_its_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slice VIN VTAP CAL VDD VSS\n"
+                       "Xtg_cal_n plate_n en_cal VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n"
+                       "X59 VTAP dis_cal plate_n VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35\n"
+                       "Xtg_ref_n plate_p en_ref VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n"
+                       ".ends\n")
+    text = slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path}).read_text()
+    assert "Xtg_cal_n plate_n en_cal vtap_probe VSS" in text
+    assert "X59 vtap_probe dis_cal plate_n VDD" in text
+    assert "Xtg_ref_n plate_p en_ref VTAP VSS" in text
+    assert "Vprobe vtap_shift VTAP dc 0" in text
+
+
+def test_probe_refuses_a_slice_without_a_calibration_switch(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slice VIN VTAP VDD VSS\nXa plate_p en_ref VTAP VSS nfet w=1 l=0.15\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path})
+    netlist.write_text("* no slice here\n")
+    with pytest.raises(measure.MeasureError):
+        slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path})
