@@ -17,11 +17,12 @@ VIN_SHARE = ("3.1k", "16f")         # one slice's share of a 100 ohm source and 
 TRACKED = (("gate_p", "vin"), ("gate_n", "tap"))
 CAL_SWITCH_GATES = {"en_cal", "en_cal_b", "dis_cal"}   # gate nets of the switch that feeds the tap in calibration
 IDLE_SLICES = 28
-IDLE_CK_LOAD = 10e-15               # estimated gate load of one idle slice on CK
-IDLE_CKS_LOAD = 4e-15
+IDLE_CK_LOAD = 30e-15              # one slice draws 29 fF of charge on a CK edge (ss, tt)
+IDLE_CKS_LOAD = 9e-15               # and 9 fF on a CKS edge
 IDLE_VBN_LOAD = 50e-15              # tail source gate of one idle slice
-SETTLE_CYCLES = 3
-READ_FRACTION = 0.55                # decisions are read and sources moved this far into a cycle
+SETTLE_CYCLES = 2
+READ_FRACTION = 0.02                # decisions are read and sources moved this far after a clock edge
+STEP_CYCLES = 2
 TRACK_STEP = 0.3                    # V, the step that every gate node must settle after
 TRACK_LANDING = {"a": 0.7281, "m": 1.0094, "b": 1.2906}   # half an LSB above each tap
 
@@ -201,10 +202,12 @@ def trim_codes(text):
 def steady_state(env, netlist, phases, track=None):
     """Bisect each phase's swept source for every slice at once, in one continuous transient.
 
-    The run stops once a cycle, after the sample's decision has settled and before the next
-    track phase, reads each slice's decision, moves the swept sources and resumes, so every
-    decision follows exactly one track phase as in conversion and no decision follows an
-    operating point. A phase may centre its window on an earlier phase's threshold.
+    The run stops just after a clock edge, before CK rises at the slices, and reads each
+    slice's decision of the sample before that edge, as the logic does in conversion. It then
+    moves the swept sources and resumes. The sample at the next edge follows a cut track phase
+    and is not read, so each step takes two cycles, every decision read follows one whole
+    track phase, and none follows an operating point. A phase may centre its window on an
+    earlier phase's threshold.
     """
     period = env["period"]
     vdd = env["vdd"]
@@ -235,7 +238,7 @@ def steady_state(env, netlist, phases, track=None):
             control += advance(SETTLE_CYCLES)
             for name in SLICES:
                 control.append(f"alter vvin{name} dc = {TRACK_LANDING[name]:.6f}")
-            control += advance(1)
+            control += advance(STEP_CYCLES)
             for name, tap in SLICES.items():
                 for node, source in TRACKED:
                     key = f"{label}{name}_{node}"
@@ -266,7 +269,7 @@ def steady_state(env, netlist, phases, track=None):
             for name in SLICES:
                 control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
                 control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
-            control += advance(1)
+            control += advance(STEP_CYCLES)
             for name in SLICES:
                 # q high means the comparator saw its input above threshold, so the bound above moves down
                 control += [f"let dec{name} = v(q{name})[length(v(q{name})) - 1]",
@@ -384,11 +387,11 @@ def main():
     def near(label, shift=0.0):
         return lambda name: f"{label}{name} + {shift}"
     first = steady_state(env, probed, [
-        conversion_phase("untrimmed", zero, lambda name: f"{taps[name]:.6f}", 0.04, 9),
-        conversion_phase("plus1", lambda name: 1, near("untrimmed", 0.004), 0.008, 7),
-        conversion_phase("minus1", lambda name: -1, near("untrimmed", -0.004), 0.008, 7),
-        conversion_phase("plus15", lambda name: 15, near("untrimmed", 0.03), 0.026, 8),
-        conversion_phase("minus15", lambda name: -15, near("untrimmed", -0.03), 0.026, 8),
+        conversion_phase("untrimmed", zero, lambda name: f"{taps[name]:.6f}", 0.04, 7),
+        conversion_phase("plus1", lambda name: 1, near("untrimmed", 0.004), 0.008, 6),
+        conversion_phase("minus1", lambda name: -1, near("untrimmed", -0.004), 0.008, 6),
+        conversion_phase("plus15", lambda name: 15, near("untrimmed", 0.04), 0.036, 6),
+        conversion_phase("minus15", lambda name: -15, near("untrimmed", -0.04), 0.036, 6),
     ], track=track)
 
     # the search, with the noise estimate on the comparator input
@@ -397,8 +400,8 @@ def main():
 
     # the calibrated thresholds in conversion and in calibration
     second = steady_state(env, probed, [
-        conversion_phase("trimmed", codes, lambda name: f"{taps[name]:.6f}", 0.012, 8),
-        calibration_phase("calmode", codes, 0.012, 8),
+        conversion_phase("trimmed", codes, lambda name: f"{taps[name]:.6f}", 0.012, 6),
+        calibration_phase("calmode", codes, 0.012, 6),
     ])
 
     result = slice_figures(first, second, codes)

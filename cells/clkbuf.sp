@@ -7,11 +7,11 @@ XI1N clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2
 XI1P clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; rise equal to fall
 XI2N early clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the delay resistor
 XI2P early clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; rise equal to fall
-XRDELAY early early_rc VSS sky130_fd_pr__res_high_po w=0.69 l=6.95 ; 3.8 kohm into the I3 gates
-XI3N ck_b early_rc VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; fan-out 3 into I4
+XRDELAY early early_rc VSS sky130_fd_pr__res_high_po w=0.69 l=4.2 ; 2.3 kohm into the I3 gates
+XI3N ck_b early_rc VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; fan-out 5.6 into I4
 XI3P ck_b early_rc VDD VDD sky130_fd_pr__pfet_01v8 w=11.0 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; rise equal to fall
-XI4N CK ck_b VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.4 pF column, 0.14 ns edges at ss
-XI4P CK ck_b VDD VDD sky130_fd_pr__pfet_01v8 w=36.0 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; rise equal to fall
+XI4N CK ck_b VSS VSS sky130_fd_pr__nfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 1 pF column of 31 slices at 30 fF and its wire
+XI4P CK ck_b VDD VDD sky130_fd_pr__pfet_01v8 w=63.0 l=0.15 ad=18.27 as=18.27 pd=126.58 ps=126.58 ; rise equal to fall
 
 * CKS
 * CKS is the AND of an early CLK_B and CK_B, so it falls ahead of CK and rises only once CK is low.

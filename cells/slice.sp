@@ -49,80 +49,75 @@ Xboost_p gate_p CK sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  ; lifts both gates at
 Xboost_n gate_n CK sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  ; lifts both gates at the clock edge
 
 * INPUT PAIR AND TAIL
-Xin_p int_p gate_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.33 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  ; 7.9 um2 for offset sigma, moderate inversion
-Xin_n int_n gate_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.33 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  ; 7.9 um2 for offset sigma, moderate inversion
-Xtail_source tail VBN tail_switch VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7  ; 25 times the bias diode, about 0.22 mA at ss, saturated at T1
-Xtail_switch tail_switch CK VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; wide, few mV drop at T1
-Xtail_trickle tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a few percent of the tail current
+Xin_p int_p gate_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 2.4 um2 for offset sigma, weak inversion
+Xin_n int_n gate_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 2.4 um2 for offset sigma, weak inversion
+Xtail_source tail VBN tail_switch VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; mirror of bias, weak inversion for headroom
+Xtail_switch tail_switch CK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; wide, few mV drop at T1
+* A trickle current holds the tail still while the gates track, so the pair's subthreshold
+* charging of the tail does not pull the gates through the source resistance.
+Xtail_trickle tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a few percent of the tail current
 
 * LATCH
-Xcross_np latch_p latch_n int_p VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; regeneration, wide for an early start
-Xcross_nn latch_n latch_p int_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; regeneration, wide for an early start
-Xcross_pp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; regeneration, matched to the nfets
-Xcross_pn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; regeneration, matched to the nfets
-
-* TRIM SCALE
-* The smallest transmission gate is too large a unit for this node, so a MOS capacitor on
-* each node brings the step from code 0 to 1 within 1.0 to 2.2 mV at every corner.
-Xballast_p VSS int_p VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sets the trim unit to about 2.7 % of the node
-Xballast_n VSS int_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; sets the trim unit to about 2.7 % of the node
+Xcross_np latch_p latch_n int_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
+Xcross_nn latch_n latch_p int_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
+Xcross_pp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
+Xcross_pn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
 
 * RESET
-Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; back at VDD early in the track phase
-Xreset_in int_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; back at VDD early in the track phase
+Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; precharge within reset
+Xreset_in int_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; precharge within reset
 Xreset_lp latch_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
 Xreset_ln latch_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
 
 * TRIM WORD INVERTERS
-Xtrim_p0_inv_n trim_p0_b TP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p0_inv_p trim_p0_b TP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p1_inv_n trim_p1_b TP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p1_inv_p trim_p1_b TP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p2_inv_n trim_p2_b TP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p2_inv_p trim_p2_b TP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p3_inv_n trim_p3_b TP3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_p3_inv_p trim_p3_b TP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n0_inv_n trim_n0_b TN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n0_inv_p trim_n0_b TN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n1_inv_n trim_n1_b TN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n1_inv_p trim_n1_b TN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n2_inv_n trim_n2_b TN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n2_inv_p trim_n2_b TN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n3_inv_n trim_n3_b TN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
-Xtrim_n3_inv_p trim_n3_b TN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p0_inv_n trim_p0_b TP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p0_inv_p trim_p0_b TP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p1_inv_n trim_p1_b TP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p1_inv_p trim_p1_b TP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p2_inv_n trim_p2_b TP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p2_inv_p trim_p2_b TP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p3_inv_n trim_p3_b TP3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_p3_inv_p trim_p3_b TP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n0_inv_n trim_n0_b TN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n0_inv_p trim_n0_b TN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n1_inv_n trim_n1_b TN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n1_inv_p trim_n1_b TN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n2_inv_n trim_n2_b TN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n2_inv_p trim_n2_b TN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n3_inv_n trim_n3_b TN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xtrim_n3_inv_p trim_n3_b TN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
 
 * TRIM CAPACITORS ON int_p
-* Each unit is a transmission gate alone: its channel is the capacitor. The pfet connects the
-* unit at VDD, and the nfet keeps it connected once the node has fallen below the pfet's reach
-* at ss, -20 C. The units of one bit share a node, so each bit is one instance per device with
-* a finger a unit and the junction areas of separate units.
-Xtrim_p0_sw trim_p0 trim_p0_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p0_swn trim_p0 TP0 int_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit switch, conducts once the node has fallen
-Xtrim_p1_sw trim_p1 trim_p1_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
-Xtrim_p1_swn trim_p1 TP1 int_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84  ; 2 unit fingers on one node, conduct once the node has fallen
-Xtrim_p2_sw trim_p2 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
-Xtrim_p2_swn trim_p2 TP2 int_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68  ; 4 unit fingers on one node, conduct once the node has fallen
-Xtrim_p3_sw trim_p3 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
-Xtrim_p3_swn trim_p3 TP3 int_p VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36  ; 8 unit fingers on one node, conduct once the node has fallen
+* The units of one bit share a node, so each bit is one instance with a finger a unit. That
+* keeps the unit's width for the model and halves the simulated devices. The junction areas
+* are those of separate units.
+Xtrim_p0_sw trim_p0 trim_p0_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
+Xtrim_p0_cap VSS trim_p0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_p1_sw trim_p1 trim_p1_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
+Xtrim_p1_cap VSS trim_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
+Xtrim_p2_sw trim_p2 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
+Xtrim_p2_cap VSS trim_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
+Xtrim_p3_sw trim_p3 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
+Xtrim_p3_cap VSS trim_p3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
 
 * TRIM CAPACITORS ON int_n
-Xtrim_n0_sw trim_n0 trim_n0_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n0_swn trim_n0 TN0 int_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; unit switch, conducts once the node has fallen
-Xtrim_n1_sw trim_n1 trim_n1_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
-Xtrim_n1_swn trim_n1 TN1 int_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84  ; 2 unit fingers on one node, conduct once the node has fallen
-Xtrim_n2_sw trim_n2 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
-Xtrim_n2_swn trim_n2 TN2 int_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=4 ad=0.4872 as=0.4872 pd=5.68 ps=5.68  ; 4 unit fingers on one node, conduct once the node has fallen
-Xtrim_n3_sw trim_n3 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
-Xtrim_n3_swn trim_n3 TN3 int_n VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 nf=8 ad=0.9744 as=0.9744 pd=11.36 ps=11.36  ; 8 unit fingers on one node, conduct once the node has fallen
+Xtrim_n0_sw trim_n0 trim_n0_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
+Xtrim_n0_cap VSS trim_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_n1_sw trim_n1 trim_n1_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
+Xtrim_n1_cap VSS trim_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
+Xtrim_n2_sw trim_n2 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
+Xtrim_n2_cap VSS trim_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
+Xtrim_n3_sw trim_n3 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
+Xtrim_n3_cap VSS trim_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
 
 * SR LATCH
-Xsr_q_na Q latch_p sr_q_x VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; series pair, weak so the pfet wins early
-Xsr_q_nb sr_q_x QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; series pair, weak so the pfet wins early
-Xsr_q_pa Q latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wins against the series pair as the latch node falls
+Xsr_q_na Q latch_p sr_q_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_q_nb sr_q_x QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_q_pa Q latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives 10 fF in 0.2 ns at ss
 Xsr_q_pb Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holding side
-Xsr_qb_na QB latch_n sr_qb_x VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; series pair, weak so the pfet wins early
-Xsr_qb_nb sr_qb_x Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; series pair, weak so the pfet wins early
-Xsr_qb_pa QB latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wins against the series pair as the latch node falls
+Xsr_qb_na QB latch_n sr_qb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_qb_nb sr_qb_x Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_qb_pa QB latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives 10 fF in 0.2 ns at ss
 Xsr_qb_pb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holding side
 
 * estimated wire load

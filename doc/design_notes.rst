@@ -31,6 +31,78 @@ Slice
   rises with temperature, so it spans 1.5 mV (ss, -20 C) to 3.8 mV (ff, 100 C). This needs
   an architecture change and is listed in signoff/pending.
 
+Sampling front end
+------------------
+
+The runs below were design decks outside the repository, three slices at T1, T16 and T31
+with the real ladder, bias and clock buffer, VIN behind 3.1 kohm with 16 fF (one slice's
+share of a 100 ohm source) or behind 0 ohm. Thresholds were bisected with several cycles a
+step. None of them meets both the 1.9 mV tracking rule and 1 mV between the conversion and
+calibration thresholds, so the present front end stays in the product.
+
+* On-resistance at ss, -20 C, 1.62 V for 1 um of width: nfet_01v8_lvt 5.3 kohm at 0.7 V,
+  304 kohm at 0.9 V and 7.4 Mohm at 1.0 V; pfet_01v8 459 kohm at 0.9 V and 80 kohm at
+  1.0 V; pfet_01v8_lvt (0.35 um) 24 kohm at 0.9 V. A transmission gate of 1.8 V devices is
+  weakest near 0.9 V, where it needs several um of pfet_01v8_lvt per path.
+* Attempt 1: one switch a path (pfet_01v8_lvt and nfet_01v8_lvt, CKS-gated enables) with a
+  2 x 2 um hold capacitor. Tracking at ss improved from 227 mV to 13.5 mV, but at ff the
+  conversion threshold moved -40 to -62 mV from the calibration one behind 3.1 kohm
+  (+11.4 to -1.1 mV behind 0 ohm). The switch dumps its charge onto VIN's soft node while
+  it is still on, and the charge flows back into the gate; the stiff tap absorbs the same
+  charge.
+* Attempt 2: the same at half size with a 1 x 1 um hold capacitor: -26 to -37 mV. The error
+  scales with the switch.
+* Attempt 3: a copy of VIN's 3.1 kohm and 16 fF in the tap path: -0.7 to -4.5 mV at ff, and it
+  can match only one source impedance.
+* Bottom-plate attempt 1: both gate nodes reset to the tap and released first, a 4 x 4 um
+  series MIM from each plate, the plates shorted after release. At ff it held -1.6 to
+  +1.3 mV behind 3.1 kohm, but +12.3 mV at tt. Waveforms showed why: CK rose 147 ps (tt)
+  and 186 ps (ss) after CKS fell, before the plate switches had opened and the plates were
+  shorted, so the comparator's kickback went through a plate switch into VIN's node.
+* Bottom-plate attempt 2: the comparator on a CK delayed by two inverters in the slice
+  (115 to 167 ps), stronger resets, both reset devices released together. Conversion minus
+  calibration fell to 0.3 mV at ss and 2 mV at tt, but reached -8.9 mV at ff and -6.6 mV at
+  ss, 100 C; alpha, the gate difference over the input difference, was 0.27 to 0.54, VIN's
+  load 53 to 70 fF against 48 fF, tracking 3.7 to 11.7 mV, and the local delay took the
+  comparator over 1.2 ns at T16. With VIN limited to 48 fF a slice, the series capacitor
+  can be at most about 40 fF, so alpha stays near 0.6 at best with a 7.9 um2 pair, and the
+  input-referred sigma of that pair alone becomes about 4.2 mV at the optimum pair size.
+  Bottom-plate sampling therefore conflicts with the 3.5 mV sigma and the 1.5 pF load.
+
+Comparator and trim
+-------------------
+
+* A comparator with a 7.9 um2 pair (w=24 l=0.33 nf=4), a 0.22 mA tail (w=100 source), wider
+  latch and resets, trim units made of a transmission gate alone and a MOS ballast
+  capacitor on each integrating node decided in 0.87 to 1.14 ns at ss (-20 and 100 C, trims
+  at 0 and both words at 15, 9 mV at the gates), with 101 mV of tail headroom at T1, 0.2 ns
+  after CK. Its first trim step was 1.08 to 1.17 mV at ss, 1.61 to 1.79 mV at tt and 2.08
+  to 2.23 mV at ff, and its range at codes +-15 at least 14.7 mV. The sigma was 3.3 to
+  4.2 mV at tt and ss over 12 samples, with a supply current of 91 uA a slice.
+* In the whole circuit at tt it lost code 1 of the ramp, and the slice bench read up to
+  52 mV of tracking error at tt: the larger pair pulls the floating gate nodes further
+  during evaluation, and the present switches do not restore them in one track phase. It
+  is therefore not in the product. It waits for a front end that tracks.
+* Changing the pair's source impedance from 3.1 kohm to 1 ohm moved its nominal offset from
+  -2.9 to +0.8 mV at ff, so the systematic offset of L5 is the conversion-mode shift of L4
+  and not the core. The boost capacitors moved it by 0.16 mV at most.
+
+Clock buffer
+------------
+
+* The clock buffer bench loaded CK with 10 fF and CKS with 4 fF a slice. A transient on one
+  edge measured 29 fF and 9 fF for the present slice (ss and tt), so CK reached the far
+  slice in 0.56 ns at ss and CKS led it by 237 ps. CK's last stage is now 28/63 um and the
+  delay resistor 2.3 kohm: 0.47 ns at ss and a lead of 86 to 147 ps over the corners.
+
+Slice bench
+-----------
+
+* The bisection first read each decision 2.2 ns after the clock edge. Near the threshold the
+  decision was not finished by then, so the bench read the one before it and two slices
+  ended exactly half a step above their window's centre. Each step now takes two cycles and
+  reads the decision just after the next edge, as the logic does.
+
 Ladder and clock buffer
 -----------------------
 

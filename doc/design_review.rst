@@ -114,40 +114,41 @@ on signoff/pending.
      - high
      - Switches that settle each gate node to 1.9 mV of its source after a 0.3 V step at
        every tap, corner and temperature end, or bottom-plate sampling.
-     - Later: the slice bench's track_error_mv (project row 1.9 mV). A whole-circuit run
-       outside the repository (ss, -20 C, 1.62 V, trims at 0) measured the lag that
-       signoff/pending gives under codes_corners and delay_codes.
+     - slice bench, track_error_mv at T1, T16 and T31 one track phase after a 0.3 V step
+       (row track_error, 1.9 mV, on signoff/pending). The front-end attempts that were
+       run are in doc/design_notes.rst.
    * - L2
      - The comparator is too slow at ss, -20 C: the latch crosses mid-rail 1.2 to 1.3 ns
        after CK with 48 mV of input.
      - high
      - More tail current, less capacitance on the integrating nodes, the tail source in
        saturation at T1.
-     - Later: the delay bench prints the comparator's own delay (project row 1.2 ns at
-       ss). delay_slow is on signoff/pending.
+     - delay bench, comparator_delay_ns from CK at T1, T16 and T31 to the first SR output
+       that moves (row comparator_delay, 1.2 ns at ss, -20 and 100 C, on signoff/pending).
    * - L3
      - No 4-bit unit gives both range and residual: the unit spreads from 1.5 to 3.9 mV
        and the untrimmed sigma is 5.6 to 6.4 mV.
      - high
      - Sigma of 3.5 mV or less, a unit of 1.0 to 2.2 mV for the first step at every
        corner and tap.
-     - slice bench rows trim_step, trim_range_covers and residual_offset at 12 samples.
-       The trim_step row moves to the first step in 1.0 to 2.2 mV with the new slice
-       (later).
+     - slice bench rows trim_step (the step from code 0 to +1 and to -1, 1.0 to 2.2 mV),
+       trim_range (14.4 mV), offset_sigma (3.5 mV), trim_range_covers and residual_offset,
+       12 samples at tt, ss and ff.
    * - L4
      - The threshold in calibration differs from the one in conversion by 3.8 mV (tt)
        and 6.4 mV (ff).
      - high
      - The charge kept on a gate node must not depend on the mode, or bottom-plate
        sampling.
-     - slice bench row cal_to_conversion at 12 samples. Later: at T16, and at ff with
-       VIN behind 0 and 100 ohm.
+     - slice bench row cal_to_conversion at T1, T16 and T31, 12 samples. The runs at ff
+       behind 0 ohm and behind the 3.1 kohm share were made in design decks outside the
+       repository (doc/design_notes.rst); the bench itself drives VIN through the share.
    * - L5
      - A systematic offset of -2.9 to -4.5 mV remains at T1.
      - medium
      - Trace it and remove it, to 1 mV.
-     - Later: offset_mean_mv with a project row. The mean is on signoff/pending
-       (offset_mean).
+     - slice bench, row offset_mean (statistic mean of offset_mv, 1 mV), on
+       signoff/pending.
    * - L6
      - The whole circuit ran four times slower than planned, and CI took about an hour.
      - medium
@@ -160,7 +161,8 @@ on signoff/pending.
      - The slice bench never looks mid-range.
      - medium
      - Three slices, at T1, T16 and T31, in every slice-bench figure.
-     - Later: the slice bench at T16.
+     - The slice bench has three slices at T1, T16 and T31 and reads every threshold in
+       the clocked steady state, two cycles a bisection step.
    * - L8
      - Pending reasons named late decisions where the gate-node lag of L1 is the first
        cause.
@@ -172,14 +174,17 @@ on signoff/pending.
        than 15 times the first step.
      - high
      - The range is judged as measured at codes +15 and -15, at least 14.4 mV.
-     - The slice bench measures the thresholds at +15 and -15 (trim_range_covers).
-       Later: the range row of 14.4 mV.
+     - slice bench rows trim_range (the nearer of +15 and -15, 14.4 mV) and
+       trim_range_covers.
    * - F2
      - The wider switch that L1 needs scales the mode-dependent charge of L4.
      - high
      - L4 measured at ff behind 0 and 100 ohm, and bottom-plate sampling if the switch
        cannot hold 1 mV.
-     - Later, with the new sampling switches.
+     - Design decks outside the repository at ff behind 0 ohm and behind the 3.1 kohm
+       share, for three direct-sampled attempts and two bottom-plate ones
+       (doc/design_notes.rst). No front end held 1 mV, so cal_to_conversion stays on
+       signoff/pending.
    * - F3
      - The delay bench at trims of +15 and -15 shifted the input by an assumed unit, so
        the comparators never saw 0.5 LSB on the heavy node.
