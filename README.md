@@ -60,7 +60,9 @@ SIGNOFF PASS is.
 | Command | What it does |
 |---|---|
 | `make sim` | calibrates and converts the ramp at the typical corner, prints the figures and draws the transfer curve to build/transfer_tt.png |
-| `make test` | builds the logic's co-simulation, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending, the wall time and the CPU time |
+| `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, and writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates) |
+| `make crossings` | runs the ladder, clock buffer, encoder and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI |
+| `make test` | builds the logic's co-simulation and the slice layout, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/ (latchtree.toml and slice.toml), and prints signoff/pending, the wall time and the CPU time |
 
 `make test` is what CI runs (.ci/run).
 
@@ -102,9 +104,11 @@ is on signoff/pending.
 | rtl/ | latchtree_cal.sv (the search) and latchtree_logic.sv (synchroniser, search, output register) |
 | benches/ | adc.py, slice.py (command benches), delay.sp, block benches, the measurement code and the d_cosim wrapper |
 | scripts/ | the netlist generator and the transfer-curve plot |
-| signoff/ | latchtree.toml, the locked limits and signoff/pending |
-| tests/ | unit tests of the measurement code |
-| doc/ | design review table, design notes |
+| layout/ | slice.tcl, the slice drawn from the kit's Magic device generators, and the picture script |
+| crossings/ | the configuration of the crossed corners for `make crossings` |
+| signoff/ | latchtree.toml, slice.toml (the drawn slice: DRC, LVS, extraction, area, VIN load), the locked limits and signoff/pending |
+| tests/ | unit tests of the measurement code, and tests/faults/ with the planted faults (a clock-buffer wiring slip that cks_lead catches, a slip in the pair's drawn order that LVS catches) |
+| doc/ | design review table, design notes, transfer curves and a picture of the drawn slice (slice_layout.png) |
 
 cells/latchtree.sp, benches/cosim/logic.sp and benches/latchtree_tied.sp are written by
 scripts/gen_netlists.py, and `make` fails when they differ from what it writes.
