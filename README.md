@@ -22,38 +22,33 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ## Results
 
-Every figure comes from schematic simulations (no block is drawn yet) in one run of
-`make test`, that is `signoff run signoff/latchtree.toml`, on a clean clone of commit 993d0d2
-on 2026-12-23 from 07:13 UTC. Slice figures at each corner are the worst over the 12
-mismatch samples, and the delay figures come from the ss corner at 1.62 V.
+Every figure comes from schematic simulations in one run of `make test` on a clean clone of
+commit eaba7ef, 2026-12-23 from 13:12 UTC, except where a row names another run. The slice is
+drawn and passes DRC and LVS, but the benches still simulate its schematic. Slice figures are
+over the mismatch samples that gave a figure (15 of 36; in the other 21 a bisection ended at
+the edge of its window, see trim_range on signoff/pending). Delay figures come from the ss
+corner at 1.62 V.
 
-| Row | Limit | Figure | Corner | Status |
-|---|---|---|---|---|
-| codes_tt: missing codes on the ramp after calibration | 0 | 0 | tt | met |
-| monotonic_tt: code reversals on the ramp | 0 | 0 | tt | met |
-| cal_cycles: clock cycles from RST_N to CAL_DONE | 48 | 44 | tt, ss, ff | met |
-| post_cal_errors: wrong codes flagged valid after calibration | 0 | 0 (tt, ff), 1 (ss) | ss | open |
-| codes_corners, monotonic_corners: missing codes and reversals | 0, 0 | 0 and 0 (tt, ff), 16 and 2 (ss) | ss | open |
-| power_tt: power converting, 1.8 V, 27 C | 8 mW | 3.75 mW | tt | met |
-| residual_offset: after trim, every sample, T1 and T31 | 4 mV | 5.9 (tt), 4.2 (ss), 9.95 (ff) | ff | open |
-| offset_sigma_untrimmed (stretch): sigma before trim, T1 | printed | 6.9 (tt), 6.5 (ss), 7.9 mV (ff), mean -3.6 to -4.6 mV | all | printed |
-| trim_range_covers: mean +- 3 sigma of offset over range | +-0.8 | -0.85 (tt), -1.33 (ss), -0.64 (ff) | ss | open |
-| trim_step: one trim unit, T1 and T31 | 2.0 to 3.0 mV | 2.67 to 2.92 (tt), 1.56 to 1.88 (ss), 3.58 to 3.87 (ff) | ss, ff | open |
-| cal_to_conversion: conversion minus calibration threshold | 1 mV | 3.7 (tt), 3.0 (ss), 6.0 (ff) | ff | open |
-| delay_slow: clock pin to last bit of B valid | 3.2 ns | 3.39 (-20 C), 3.25 (100 C) | ss | open |
-| delay_codes: wrong codes in the delay bench | 0 | 17 of 18 at each temperature | ss | open |
-| encoder_delay, encoder_delay_hot: Q edge to last bit valid | 1.0 ns | 0.79 (-20 C), 0.77 (100 C) | ss | met |
-| clock_delay: CLK pin to CK at the far slice | 0.55 ns | 0.42 to 0.43 | ss | met |
-| cks_lead: CKS falling ahead of CK rising | 80 to 150 ps | 90 to 142 | all | met |
-| ladder_power | 0.3 mW | 0.295 | tt | met |
-| codes_500, monotonic_500 (stretch): the ramp at 500 MS/s | 0, 0 | 31 and 0 (every code reads 31) | tt | printed |
-| bit_spread (stretch): output-valid spread of the five bits | 200 ps | 278 | ss, -20 C | printed |
-| sndr_model, model_agrees, logic and flow rows | | not built | | open |
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| codes_tt, monotonic_tt | 0, 0 | 0 and 0 | met |
+| codes_corners, monotonic_corners | 0, 0 | 0 and 0 at tt and ff, 13 and 2 at ss | open |
+| cal_cycles | 48 | 44 at tt, ss and ff | met |
+| power_tt | 8 mW | 3.84 mW (signoff sim at tt, 13:10) | met |
+| residual_offset | 4 mV | up to 8.8 mV | open |
+| track_error (project) | 1.9 mV | 4.4 to 24.3 mV | open |
+| trim_range (project) | 14.4 mV | 39.4 to 58.6 mV in the runs that gave a figure | open |
+| delay_slow, delay_codes, comparator_delay | 3.2 ns, 0, 1.2 ns | 3.31 ns, 16 wrong codes and 2.05 ns at 100 C; no figure at -20 C (an output bit undecided) | open |
+| encoder_delay, clock_delay, cks_lead, ladder_power | | met at their corners | met |
+| slice (signoff/slice.toml): DRC, LVS, extraction, planted LVS fault | | pass | met |
+| slice area, VIN load (signoff/slice.toml) | 300 um2, 48 fF | 1909 um2, 60 to 97 fF extracted | open |
+| codes_500 (stretch) | 0 | 31 | printed |
+| model, logic and flow rows | | not built | open |
 
-signoff/pending gives the reason for each open row. doc/transfer_tt.png and
-doc/transfer_ss.png are the ramps of that run, drawn by scripts/plot_transfer.py. With every
-failing row on signoff/pending the verdict is SIGNOFF OPEN, which is not a sign-off: only
-SIGNOFF PASS is.
+signoff/pending gives the reason for each open row. That run ended SIGNOFF FAIL on
+latchtree.toml, only because trim_range had no row on signoff/pending; the row was added
+after the run, with its reason, and the whole run was not repeated. slice.toml ended SIGNOFF
+OPEN. Only SIGNOFF PASS is a sign-off.
 
 ## Use
 
@@ -68,25 +63,11 @@ SIGNOFF PASS is.
 
 ## CI time
 
-The run above took 30 minutes on 8 cores from the clone to the verdict, 1805 s of it in
-`signoff run`, and 198 CPU-minutes in all (196.4 user, 1.8 system), against 45 minutes and
-200 CPU-minutes. That leaves little margin on CPU time, which moves with how the runs
-overlap: a second clean-clone run, of commit 600ea08 (which changes only documents and
-signoff/pending), took 28 minutes and 188 CPU-minutes. signoff runs eight simulations at
-once, and the whole-circuit runs then slow each other down: a copy of the calibration deck
-at tt took about 400 s of CPU alone, outside CI, and 621 s in the first run. The adc and slice
-benches print each ngspice run's wall and CPU time to their logs. The times of the plain
-decks are the spans from each deck to its log, and their CPU time is at most that, because
-ngspice runs on one thread.
-
-| Bench | Runs | Wall a run (s) | CPU, all runs (min) | Cost a cycle |
-|---|---|---|---|---|
-| adc | 4: tt, ss, ff, and tt at 500 MS/s | 958 to 1514 | 89.8 | calibration 8.3 to 11.3 s, ramp 6.9 to 12.7 s of CPU |
-| slice | 36: 12 samples at tt, ss and ff | 100 to 150 | 70.7 | calibration 0.7 to 1.2 s, bisection 0.5 to 1.1 s of CPU |
-| encoder | 4: tt, ss, ff, and ss at 100 C | 286 to 333 | at most 20.7 | |
-| delay | 2: ss at -20 and 100 C | 478 to 492 | at most 16.2 | |
-| clkbuf | 5 | 2 to 4 | at most 0.2 | |
-| ladder | 1 | 5 | at most 0.1 | |
+The run above took 1874 s in `signoff run` (31 minutes) on 8 cores, and 197 CPU-minutes
+(195.7 user, 1.5 system), against 45 minutes and 200 CPU-minutes. The slice bench now has
+three slices and two cycles a bisection step, about 1.0 s of CPU a cycle; the adc bench's
+whole-circuit runs still take 7 to 11 s of CPU a cycle. The adc and slice benches print each
+ngspice run's wall and CPU time to their logs.
 
 ## Tools
 
@@ -116,9 +97,8 @@ scripts/gen_netlists.py, and `make` fails when they differ from what it writes.
 ## Pending
 
 Everything that is not met or not built yet is listed, with its reason, in signoff/pending,
-which CI prints. In short: the slice layout (so every row on the extracted slice), the
-real-number model and its SNDR and agreement rows, the logic's self-checking bench, reset
-test and flow, the planted faults and the datasheet. On the schematic, the gate nodes of the
-sampling mux do not track VIN at ss, -20 C, 1.62 V, which breaks the ss ramp and the delay
-bench's codes, and the trim step spreads from 1.56 mV (ss, cold) to 3.87 mV (ff, hot)
-against 2.0 to 3.0 mV.
+which CI prints. In short: the extracted slice in the benches, the real-number model and its
+rows, the logic's bench, reset test and flow, their faults, the crossings and the datasheet.
+On the schematic, the gate nodes of the sampling mux do not track VIN (L1), and no front end
+tried so far both tracks and keeps the calibration and conversion thresholds within 1 mV
+(doc/design_notes.rst), which holds back the faster comparator and the new trim.
