@@ -212,7 +212,10 @@ def steady_state(env, netlist, phases, track=None):
     period = env["period"]
     vdd = env["vdd"]
     at = [READ_FRACTION * period]
-    control = ["let step = 0"]
+    level = f"{0.9 * vdd:.4f}"              # the sampling instant, CKS falling through 90 %
+    # ngspice keeps a vector in the plot that was current when it was first made, so every
+    # loop variable is made before the first transient to live in the constant plot
+    control = []
     for name in SLICES:
         control += [f"let {variable}{name} = 0" for variable in ("lo", "hi", "mid", "dec", "first", "last")]
         control += [f"let {phase['label']}{name} = 0" for phase in phases]
@@ -242,7 +245,6 @@ def steady_state(env, netlist, phases, track=None):
             for name, tap in SLICES.items():
                 for node, source in TRACKED:
                     key = f"{label}{name}_{node}"
-                    level = f"{0.9 * vdd:.4f}"
                     source_node = f"vin{name}" if source == "vin" else f"t{tap}"
                     control += [f"meas tran g{key} find v(x{name}.{node}) when v(cks)={level} fall=LAST",
                                 f"meas tran s{key} find v({source_node}) when v(cks)={level} fall=LAST",
@@ -253,7 +255,7 @@ def steady_state(env, netlist, phases, track=None):
         label = phase["label"]
         control.append(f"alter vcal dc = {vdd if phase['cal'] else 0}")
         for name in SLICES:
-            trim = phase["trim"](name) if callable(phase["trim"]) else phase["trim"][name]
+            trim = phase["trim"][name]
             for j in range(4):
                 up = vdd if trim > 0 and (trim >> j) & 1 else 0
                 down = vdd if trim < 0 and ((-trim) >> j) & 1 else 0
@@ -293,8 +295,8 @@ def steady_state(env, netlist, phases, track=None):
             + "\n* TRIMS AND MODE\n" + "\n".join(sources) + "\nVcal cal 0 dc 0\n"
             + noise_source(env, 0.0)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    label = "thresholds" if track else "trimmed"
-    log = spice.run(env["dir"] / label, label, deck, cycles=stop / period)
+    run = "thresholds" if track else "trimmed"
+    log = spice.run(env["dir"] / run, run, deck, cycles=stop / period)
     names = [f"tap{name}" for name in SLICES] + [f"{phase['label']}{name}" for phase in phases for name in SLICES]
     values = figures(log, [f"bisect_{name}" for name in names])
     result = {name: values[f"bisect_{name}"] for name in names}
@@ -376,7 +378,9 @@ def main():
     if not VVP.exists():
         sys.exit(f"slice: {VVP} is missing; run make first")
     taps = {name: 0.7 + tap * 0.01875 for name, tap in SLICES.items()}
-    zero = {name: 0 for name in SLICES}
+    def every(code):
+        return {name: code for name in SLICES}
+    zero = every(0)
     probed = probed_netlist(env)
     track = {
         "down": {name: min(taps[name] + TRACK_STEP, 1.3) for name in SLICES},
@@ -388,10 +392,10 @@ def main():
         return lambda name: f"{label}{name} + {shift}"
     first = steady_state(env, probed, [
         conversion_phase("untrimmed", zero, lambda name: f"{taps[name]:.6f}", 0.04, 7),
-        conversion_phase("plus1", lambda name: 1, near("untrimmed", 0.004), 0.008, 6),
-        conversion_phase("minus1", lambda name: -1, near("untrimmed", -0.004), 0.008, 6),
-        conversion_phase("plus15", lambda name: 15, near("untrimmed", 0.04), 0.036, 6),
-        conversion_phase("minus15", lambda name: -15, near("untrimmed", -0.04), 0.036, 6),
+        conversion_phase("plus1", every(1), near("untrimmed", 0.004), 0.008, 6),
+        conversion_phase("minus1", every(-1), near("untrimmed", -0.004), 0.008, 6),
+        conversion_phase("plus15", every(15), near("untrimmed", 0.04), 0.036, 6),
+        conversion_phase("minus15", every(-15), near("untrimmed", -0.04), 0.036, 6),
     ], track=track)
 
     # the search, with the noise estimate on the comparator input
