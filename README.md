@@ -67,7 +67,18 @@ The run above took 1874 s in `signoff run` (31 minutes) on 8 cores, and 197 CPU-
 (195.7 user, 1.5 system), against 45 minutes and 200 CPU-minutes. The slice bench now has
 three slices and two cycles a bisection step, about 1.0 s of CPU a cycle; the adc bench's
 whole-circuit runs still take 7 to 11 s of CPU a cycle. The adc and slice benches print each
-ngspice run's wall and CPU time to their logs.
+ngspice run's wall and CPU time to their logs, which the table sums. The times of the plain
+decks are the spans from each deck to its log, and their CPU time is at most that, because
+ngspice runs on one thread. A slice run that stopped at a window edge is in the slice row too.
+
+| Bench | Runs | Wall a run (s) | CPU, all runs (min) |
+|---|---|---|---|
+| adc | 4: tt, ss, ff, and tt at 500 MS/s | 842 to 1412 | 82.5 |
+| slice | 36: 12 samples at tt, ss and ff | 81 to 236 | 86.8 |
+| encoder | 4: tt, ss, ff, and ss at 100 C | 240 to 282 | at most 16.9 |
+| delay | 2: ss at -20 and 100 C | 386 to 401 | at most 13.1 |
+| clkbuf | 5 | 2 to 3 | at most 0.2 |
+| ladder | 1 | 5 | at most 0.1 |
 
 ## Tools
 
