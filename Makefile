@@ -45,6 +45,10 @@ signoff:
 	echo "== CPU time of the runs $$(tail -n 1 $(BUILD)/times.txt) (user, system)"; \
 	exit $$status
 
+# Couplings to these nets stay in the simulated slice from 0.05 fF; all others go to ground,
+# because the extraction's thousand small couplings made a slice-bench cycle twice as dear.
+SLICE_NODES := gate_p,gate_n,mux_p,mux_n,int_p,int_n,latch_p,latch_n,tail,VIN,VTAP
+
 # The slice drawn in Magic, and the schematic that LVS compares it with. Magic exits 0 on a
 # script error, so the GDS itself is the test.
 layout:
@@ -55,6 +59,13 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/slice.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@test -s $(BUILD)/layout/slice.gds || { tail -n 5 $(BUILD)/layout/magic.log; exit 1; }
+	mkdir -p $(BUILD)/layout/extract
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/extract.tcl < /dev/null > $(BUILD)/layout/extract/magic.log 2>&1
+	@test -s $(BUILD)/layout/extract/slice_magic.spice || { tail -n 5 $(BUILD)/layout/extract/magic.log; exit 1; }
+	$(PYTHON) layout/reduce_extracted.py $(BUILD)/layout/extract/slice_magic.spice \
+	  $(BUILD)/layout/slice_drawn.sp $(BUILD)/layout/slice_extracted.sp \
+	  --lump-below 1 --keep $(SLICE_NODES) --keep-below 5e-17
 
 layout-png: layout
 	$(PYTHON_EXE) layout/slice_png.py $(BUILD)/layout/slice.gds doc/slice_layout.png

@@ -107,11 +107,13 @@ end
 alter @vvin[pwl] = [ $points ]
 save v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
 + v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
++ v(xdut.xcore.xslice1.tail) v(xdut.xcore.xslice1.tail_switch)
 
 * TRIMS AT ZERO
 tran 20p 42n
 wrdata delay_zero.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
 + v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
++ v(xdut.xcore.xslice1.tail) v(xdut.xcore.xslice1.tail_switch)
 
 * HEAVY NODES
 * Both trim words at 15 load both integrating nodes with the whole bank and leave the
@@ -122,5 +124,6 @@ alter vtn dc = $&high
 tran 20p 42n
 wrdata delay_heavy.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
 + v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
++ v(xdut.xcore.xslice1.tail) v(xdut.xcore.xslice1.tail_switch)
 .endc
 .end

@@ -6,13 +6,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 
 SLICES = [1, 16, 31]
-NAMES = ["clk", "b0", "b1", "b2", "b3", "b4", "ck"] + [f"{side}{k}" for k in SLICES for side in ("q", "qb")]
+NAMES = (["clk", "b0", "b1", "b2", "b3", "b4", "ck"] + [f"{side}{k}" for k in SLICES for side in ("q", "qb")]
+         + ["tail1", "tail_switch1"])
 RUNS = ["delay_zero.txt", "delay_heavy.txt"]
 # expected code of the sample taken at each clock edge, from the deck's input schedule
 EXPECTED = [15, 15, 16, 15, 0, 1, 0, 30, 31, 30]
 FIRST_JUDGED = 1                    # the first sample follows the operating point
+NEAR_T1 = [4, 5, 6]                 # samples 0.5 LSB either side of threshold 1
+HEADROOM_AFTER = 0.2e-9             # into the decision, while the pair still integrates
 
 
 def cycle_figures(time, wave, vdd, expected):
@@ -25,7 +29,12 @@ def cycle_figures(time, wave, vdd, expected):
     for index, code in enumerate(expected):
         start, stop = edges[index], edges[index + 1]
         read = stop - 0.02 * (stop - start)
-        measured = measure.codes_at(time, bits, [read], vdd)[0]
+        try:
+            measured = measure.codes_at(time, bits, [read], vdd)[0]
+        except measure.UndecidedLevel as error:
+            # a bit still moving when the logic samples it is a wrong code
+            print(f"delay: sample {index}: {error}", file=sys.stderr)
+            measured = None
         settle = []
         for bit in bits:
             moves = [t for rising in (True, False) for t in measure.crossings(time, bit, vdd / 2, rising)
@@ -60,12 +69,25 @@ def comparator_delays(time, wave, vdd, samples):
     return delays
 
 
+def tail_headroom(time, wave, vdd, samples, after):
+    """Smallest drain-source voltage of slice 1's tail source, a fixed time after CK rises."""
+    rises = measure.crossings(time, wave["ck"], vdd / 2, rising=True)
+    if rises.size <= max(samples):
+        raise measure.MeasureError(f"{rises.size} CK edges, expected {max(samples) + 1}")
+    instants = rises[list(samples)] + after
+    if instants[-1] > time[-1]:
+        raise measure.MeasureError("the record ends before the last headroom instant")
+    drop = np.interp(instants, time, wave["tail1"] - wave["tail_switch1"])
+    return float(drop.min())
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    worst_valid, worst_spread, errors, decisions = 0.0, 0.0, 0, []
+    worst_valid, worst_spread, errors, decisions, headroom = 0.0, 0.0, 0, [], []
     for run in RUNS:
         time, wave = measure.read_wrdata(folder / run, NAMES)
+        headroom.append(tail_headroom(time, wave, vdd, NEAR_T1, HEADROOM_AFTER))
         for sample in comparator_delays(time, wave, vdd, len(EXPECTED))[FIRST_JUDGED:]:
             decisions += sample
         for result in cycle_figures(time, wave, vdd, EXPECTED)[FIRST_JUDGED:]:
@@ -82,6 +104,7 @@ def main():
     print(f"bit_spread_ps = {worst_spread * 1e12:.2f}")
     print(f"code_errors = {errors}")
     print(f"comparator_delay_ns = {max(decisions) * 1e9:.4f}")
+    print(f"tail_headroom_mv = {min(headroom) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

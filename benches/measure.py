@@ -44,13 +44,17 @@ def crossings(time, wave, level, rising=True):
 
 
 # CODES
+class UndecidedLevel(MeasureError):
+    pass
+
+
 def logic_level(value, vdd):
     """0 or 1 for a settled digital level; an undecided level between 20 and 80 % of the supply fails."""
     if value < 0.2 * vdd:
         return 0
     if value > 0.8 * vdd:
         return 1
-    raise MeasureError(f"undecided logic level {value:.3f} V at vdd {vdd:.3f} V")
+    raise UndecidedLevel(f"undecided logic level {value:.3f} V at vdd {vdd:.3f} V")
 
 
 def codes_at(time, bits, instants, vdd):

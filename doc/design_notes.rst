@@ -201,6 +201,30 @@ Benches and co-simulation
   run, the clean-clone CI run of 2026-12-23 from 07:13 took 30 minutes and 198 CPU-minutes,
   against 58 minutes before. The README's CI table gives each bench's share.
 
+Slice layout
+------------
+
+* The first drawn slice (rows of devices joined through metal-2 channels, 31.1 x 60.9 um)
+  put slice 1 beyond the slice bench's -40 mV window at tt, against -2.4 mV on the
+  schematic. Magic's extraction gave int_n 6.6 fF, latch_n 7.1 fF and gate_p 4.3 fF more
+  than their twins, because each net had a track of its own length. The rows, tracks and
+  trunks were redrawn as mirror images about the slice's axis, which brings every pair
+  within 0.16 fF.
+* The mirrored slice failed the same way. A transient of slice 1 alone at tt with its inner
+  nodes saved (a design deck outside the repository) showed the integrating nodes falling
+  at about 0.8 V/ns against 2.2 V/ns on the schematic, so the latch had not finished when
+  CK fell and Q kept its old state. The extraction gives int_p and int_n 25 fF of wiring,
+  latch_p and latch_n 14 fF, tail 21 fF and gate_p and gate_n 17 fF, against the
+  schematic's estimates of 2, 2, 1.5 and 1.5 fF. The layout draws fingers of 2 um where the
+  schematic has 8 um (pair) and 16 um (tail source), and the narrow fingers carry 35 % and
+  20 % less current at the same bias; with the schematic's fingers in the extracted
+  netlist the nodes fell only slightly faster, so the wiring is the main cause.
+* Magic extracts each finger as a device of its own and about a thousand coupling
+  capacitors, which made a slice-bench cycle cost 2.0 s of CPU against 0.8 s on the
+  schematic (tt, 82 cycles). layout/reduce_extracted.py merges the fingers back into the
+  schematic's devices (1.5 s), and moves to ground every coupling under 0.05 fF at the
+  comparator's own nodes and every coupling between other nets (0.7 s).
+
 Open failures
 -------------
 

@@ -659,6 +659,11 @@ dict for {key t} $track_of {
     lassign $t track x0 x1 xs
     set ty [track_y $half $net]
     rect m2 $x0 [expr {$ty - 0.14}] $x1 [expr {$ty + 0.14}]
+    if {$x0 != $left && $x1 != $right} {
+        set xm [expr {($x0 + $x1) / 2}]
+        box values [u [expr {$xm - 0.1}]] [u [expr {$ty - 0.14}]] [u [expr {$xm + 0.1}]] [u [expr {$ty + 0.14}]]
+        label $net c m2
+    }
     if {[dict exists $trunk $net]} {
         via2 [dict get $trunk $net] $ty
         dict lappend trunk_ys $net $ty

@@ -156,6 +156,16 @@ def test_delay_figures_flag_a_wrong_code():
     assert results[1]["code"] != results[1]["expected"]
 
 
+def test_delay_figures_count_an_undecided_bit_as_a_wrong_code():
+    settle = [2.0e-9] * 5
+    time, wave = delay_waves(settle, [15, 16, 15])
+    read = 8e-9 - 0.02 * 4e-9
+    wave["b2"] = np.where(np.abs(time - read) < 0.1e-9, 0.5 * VDD, wave["b2"])
+    results = delay_post.cycle_figures(time, wave, VDD, [15, 16, 15])
+    assert results[1]["code"] is None
+    assert results[0]["code"] == 15 and results[2]["code"] == 15
+
+
 def comparator_waves(decisions, delays, ck_lag=0.4e-9):
     """CK of 4 ns and the Q/QB pairs of the three delay-bench slices; slice k's Q settles at
     delays[k] after CK rises in each cycle where its decision changes, and QB 50 ps later."""
@@ -188,6 +198,38 @@ def test_comparator_delay_needs_every_ck_edge():
     time, wave = comparator_waves(decisions, {1: 1e-9, 16: 1e-9, 31: 1e-9})
     with pytest.raises(measure.MeasureError):
         delay_post.comparator_delays(time, wave, VDD, 3)
+
+
+def headroom_waves(drops, after=0.2e-9, ck_lag=0.4e-9):
+    """CK of 4 ns and slice 1's tail nodes; in cycle n the tail source holds drops[n] from
+    0.1 ns to 0.3 ns after CK rises, and 0.6 V at every other time."""
+    cycles = len(drops)
+    time = np.linspace(0, 4e-9 * cycles + 2e-9, 40001)
+    ck = [t for n in range(cycles + 1) for t in (n * 4e-9 + ck_lag, n * 4e-9 + ck_lag + 2e-9)]
+    tail = np.full_like(time, 0.6)
+    for n, drop in enumerate(drops):
+        rise = n * 4e-9 + ck_lag
+        tail[(time > rise + after - 0.1e-9) & (time < rise + after + 0.1e-9)] = drop
+    return time, {"ck": square(time, ck), "tail1": tail + 0.05, "tail_switch1": np.full_like(time, 0.05)}
+
+
+def test_tail_headroom_takes_the_smallest_drop_of_the_chosen_cycles():
+    time, wave = headroom_waves([0.30, 0.18, 0.25, 0.05])
+    assert delay_post.tail_headroom(time, wave, VDD, [1, 2], 0.2e-9) == pytest.approx(0.18, abs=1e-3)
+    time, wave = headroom_waves([0.30, 0.25, 0.18, 0.05])
+    assert delay_post.tail_headroom(time, wave, VDD, [1, 2], 0.2e-9) == pytest.approx(0.18, abs=1e-3)
+
+
+def test_tail_headroom_reads_after_the_rising_edge():
+    time, wave = headroom_waves([0.30, 0.18])
+    assert delay_post.tail_headroom(time, wave, VDD, [0, 1], 0.2e-9) == pytest.approx(0.18, abs=1e-3)
+    assert delay_post.tail_headroom(time, wave, VDD, [0, 1], 2.2e-9) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_tail_headroom_needs_the_cycle():
+    time, wave = headroom_waves([0.30, 0.18])
+    with pytest.raises(measure.MeasureError):
+        delay_post.tail_headroom(time, wave, VDD, [1, 4], 0.2e-9)
 
 
 # SLICE BENCH

@@ -1,0 +1,17 @@
+# Capacitance-only extraction of the drawn slice, for layout/reduce_extracted.py
+crashbackups stop
+drc off
+cd build/layout/extract
+gds read ../slice.gds
+load slice
+select top cell
+expand
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o slice_magic.spice
+quit -noprompt
