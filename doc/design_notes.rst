@@ -208,8 +208,20 @@ Slice layout
   put slice 1 beyond the slice bench's -40 mV window at tt, against -2.4 mV on the
   schematic. Magic's extraction gave int_n 6.6 fF, latch_n 7.1 fF and gate_p 4.3 fF more
   than their twins, because each net had a track of its own length. The rows, tracks and
-  trunks were redrawn as mirror images about the slice's axis, which brings every pair
-  within 0.16 fF.
+  trunks were redrawn as mirror images about the slice's axis, the pair as a true ABBA
+  (in_p/2 in_n/2 in_n/2 in_p/2, so both drains have equal junctions), and every pair that
+  crosses the axis between grounded shields. Equal totals were not enough: with int_n beside
+  tail_switch and int_p beside tail, and CK reaching the two gate nodes unequally at the
+  unflipped MIM pair, a drawing with matched totals still gave +9 mV. The kept drawing has
+  every twin within 0.26 fF and each twin's coupling to every moving net matched, and a
+  design deck outside the repository gave +2.2 mV (tt) and +4.1 mV (ff) at T1 against +0.7
+  and +2.7 mV on the schematic.
+* The area grew from 1909 to 2375 um2 (32.67 x 72.47 um) with the shields, against about
+  300 um2. Metal-2 tracks of 0.14 um at a 0.36 um pitch failed DRC and LVS, the MIM
+  capacitors found no room beside the top rows because the edge columns carry the trunks,
+  a second routing layer on metal 4 took none of the 166 tracks (a via stack needs free
+  metal 2 at its pin), and merging the latch and mux rows gave 2107 um2 but a -5.8 mV
+  offset. A channel router with a track a net cannot reach the budget.
 * The mirrored slice failed the same way. A transient of slice 1 alone at tt with its inner
   nodes saved (a design deck outside the repository) showed the integrating nodes falling
   at about 0.8 V/ns against 2.2 V/ns on the schematic, so the latch had not finished when

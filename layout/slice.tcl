@@ -95,33 +95,49 @@ set devices {
 }
 
 # ROWS
-# Bottom to top, each left to right and mirrored about the slice's axis. NAME/2 is one half
-# of a device's fingers (the input pair's ABBA), dummy:NAME one finger of NAME with every
-# terminal on the row's supply, and tap a substrate or well tie.
+# Bottom to top, each left to right and mirrored about the slice's axis at x = 0: the middle
+# item of an odd row sits on the axis, and "|" marks the axis where the two sides differ in
+# count. NAME/2 is one half of a device's fingers (the input pair's ABBA), dummy:NAME one finger
+# of NAME with every terminal on the row's supply, and tap a substrate or well tie.
 set rows {
-    {tap mode_inv_p cks_inv_p vin_nand_pa vin_nand_pb vin_inv_p cal_nand_pa cal_nand_pb cal_inv_p
-         ref_nand_pa ref_nand_pb ref_inv_p trim_p3_inv_p trim_p2_inv_p trim_p1_inv_p trim_p0_inv_p
-         trim_n0_inv_p trim_n1_inv_p trim_n2_inv_p trim_n3_inv_p tap}
-    {tap mode_inv_n cks_inv_n vin_nand_na vin_nand_nb vin_inv_n cal_nand_na cal_nand_nb cal_inv_n
-         ref_nand_na ref_nand_nb ref_inv_n trim_p3_inv_n trim_p2_inv_n trim_p1_inv_n trim_p0_inv_n
-         trim_n0_inv_n trim_n1_inv_n trim_n2_inv_n trim_n3_inv_n tap}
-    {tap dummy:trim_p0_sw trim_p3_sw trim_p2_sw trim_p1_sw trim_p0_sw
+    {tap cal_inv_p cal_nand_pb cal_nand_pa vin_inv_p vin_nand_pb vin_nand_pa
+         trim_p3_inv_p trim_p2_inv_p trim_p1_inv_p trim_p0_inv_p |
+         trim_n0_inv_p trim_n1_inv_p trim_n2_inv_p trim_n3_inv_p
+         ref_nand_pa ref_nand_pb ref_inv_p cks_inv_p mode_inv_p tap}
+    {tap cal_inv_n cal_nand_nb cal_nand_na vin_inv_n vin_nand_nb vin_nand_na
+         trim_p3_inv_n trim_p2_inv_n trim_p1_inv_n trim_p0_inv_n |
+         trim_n0_inv_n trim_n1_inv_n trim_n2_inv_n trim_n3_inv_n
+         ref_nand_na ref_nand_nb ref_inv_n cks_inv_n mode_inv_n tap}
+    {tap dummy:trim_p0_sw trim_p3_sw trim_p2_sw trim_p1_sw trim_p0_sw |
          trim_n0_sw trim_n1_sw trim_n2_sw trim_n3_sw dummy:trim_n0_sw tap}
-    {tap dummy:trim_p0_cap trim_p3_cap trim_p2_cap trim_p1_cap trim_p0_cap
+    {tap dummy:trim_p0_cap trim_p3_cap trim_p2_cap trim_p1_cap trim_p0_cap |
          trim_n0_cap trim_n1_cap trim_n2_cap trim_n3_cap dummy:trim_n0_cap tap}
-    {tap tail_source/2 dummy:in_p in_p/2 in_n in_p/2 dummy:in_n tail_source/2 tap}
-    {tap tail_trickle tail_switch/2 sr_q_na sr_q_nb cross_np cross_nn sr_qb_nb sr_qb_na tail_switch/2
-         tg_vin_n tg_cal_n sample_pos_n sample_neg_n tg_ref_n tg_off_n tap}
-    {tap sr_q_pa sr_q_pb reset_ip reset_lp cross_pp cross_pn reset_ln reset_in sr_qb_pb sr_qb_pa
-         tg_vin_p tg_cal_p sample_pos_p sample_neg_p tg_ref_p tg_off_p tap}
+    {tap tail_switch/2 tail_source/2 dummy:in_p in_p/2 in_n/2 in_n/2 in_p/2 dummy:in_n tail_source/2 tail_switch/2 tap}
+    {tap sr_q_na sr_q_nb cross_np tail_trickle cross_nn sr_qb_nb sr_qb_na tap}
+    {tap sr_q_pa sr_q_pb reset_lp cross_pp reset_ip | reset_in cross_pn reset_ln sr_qb_pb sr_qb_pa tap}
+    {tap tg_cal_n tg_vin_n sample_pos_n | sample_neg_n tg_ref_n tg_off_n tap}
+    {tap tg_cal_p tg_vin_p sample_pos_p | sample_neg_p tg_ref_p tg_off_p tap}
 }
 set capacitors {hold_p boost_p boost_n hold_n}
 
 # PORTS
-# The column nets run through the slice on metal 3 and abut at the top and bottom edges.
-set column_ports {VIN VBN CK CKS CAL VDD VSS}
+# The column nets run through the slice on metal 3 and abut at the top and bottom edges. Their
+# order pairs a quiet net with each moving one across the axis, CK on it. VIN and its twin VBN
+# stand outermost, with room kept free beyond them, since VIN's load is budgeted.
+set column_ports {VIN VDD CKS CK CAL VSS VBN}
 set left_ports {VTAP TP3 TP2 TP1 TP0}
 set right_ports {Q QB TN3 TN2 TN1 TN0}
+
+# MIRROR
+# Net pairs drawn as mirror images, left first
+set mirror {gate_p gate_n mux_p mux_n int_p int_n latch_p latch_n Q QB sr_q_x sr_qb_x
+    en_vin en_ref en_vin_b en_ref_b vin_nand_x ref_nand_x}
+foreach k {0 1 2 3} {lappend mirror trim_p$k trim_n$k trim_p${k}_b trim_n${k}_b TP$k TN$k}
+set partner [dict create]
+foreach {a b} $mirror {
+    dict set partner $a $b
+    dict set partner $b $a
+}
 
 # GRID
 set finger_max  2.0    ;# wider fingers are split, so a wider device stretches its row
@@ -270,18 +286,25 @@ proc fingers {name} {
 # ROW ITEMS
 # An item: kind (device, tap), cell, shapes, nets of the columns left to right, gate net
 set items_of {}
+set anchors {}
 foreach row $rows {
     set polarity ""
     foreach entry $row {
         set name [regsub {^dummy:|/2$} $entry ""]
-        if {$entry ne "tap"} {
+        if {$entry ni {tap |}} {
             set polarity [string index [lindex [dict get $table $name] 0] 0]
             break
         }
     }
     set supply [expr {$polarity eq "p" ? "VDD" : "VSS"}]
     set items {}
+    set count [llength $row]
+    set anchor [list [expr {$count % 2 ? "centre" : "axis"}] [expr {$count / 2}]]
     foreach entry $row {
+        if {$entry eq "|"} {
+            set anchor [list axis [llength $items]]
+            continue
+        }
         if {$entry eq "tap"} {
             lappend items [dict create kind tap polarity $polarity net $supply width 0.41]
             continue
@@ -308,23 +331,43 @@ foreach row $rows {
             width [expr {$x1 - $x0}] polarity $polarity]
     }
     lappend items_of $items
+    lappend anchors $anchor
 }
 
 # PLACEMENT ACROSS
-# Rows are centred on the slice's axis at x = 0. Pins are (x, net).
+# Mirrored items get mirrored x. Pins are (x, net).
 set row_pins {}
 set row_gates {}
 set row_height {}
 set row_extent {}
-foreach items $items_of {
-    set total [expr {-$device_gap}]
-    foreach item $items {set total [expr {$total + [dict get $item width] + $device_gap}]}
-    set x [expr {-$total / 2.0}]
+foreach items $items_of anchor $anchors {
+    lassign $anchor kind index
+    set widths [lmap item $items {dict get $item width}]
+    set lefts {}
+    if {$kind eq "centre"} {
+        set x [expr {-[lindex $widths $index] / 2.0}]
+        for {set i $index} {$i < [llength $items]} {incr i} {
+            lappend lefts $x
+            set x [expr {$x + [lindex $widths $i] + $device_gap}]
+        }
+        set x [expr {-[lindex $widths $index] / 2.0}]
+    } else {
+        set x [expr {$device_gap / 2.0}]
+        for {set i $index} {$i < [llength $items]} {incr i} {
+            lappend lefts $x
+            set x [expr {$x + [lindex $widths $i] + $device_gap}]
+        }
+        set x [expr {$device_gap / 2.0}]
+    }
+    for {set i [expr {$index - 1}]} {$i >= 0} {incr i -1} {
+        set x [expr {$x - $device_gap - [lindex $widths $i]}]
+        set lefts [linsert $lefts 0 $x]
+    }
     set placed {}
     set sd {}
     set gates {}
     set height 0
-    foreach item $items {
+    foreach item $items x $lefts {
         set width [dict get $item width]
         set centre [expr {round(($x + $width / 2.0) / 0.005) * 0.005}]
         dict set item x $centre
@@ -341,7 +384,8 @@ foreach items $items_of {
             dict set item dy [expr {-$diff_bottom}]
             lassign [dict get $item nets] drain gate source
             set columns [lsort -real [lmap r [dict get $shapes ${diff}c] {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
-            set flip [expr {$centre > 0.001}]
+            # a mirrored device with an odd count of columns keeps its order
+            set flip [expr {$centre > 0.001 && [llength $columns] % 2 == 0}]
             set k 0
             foreach cx $columns {
                 set net [expr {($k % 2) == $flip ? $drain : $source}]
@@ -358,13 +402,12 @@ foreach items $items_of {
             set height [expr {max($height, $pad_top)}]
         }
         lappend placed $item
-        set x [expr {$x + $width + $device_gap}]
     }
     set items_of [lreplace $items_of [llength $row_pins] [llength $row_pins] $placed]
     lappend row_pins $sd
     lappend row_gates $gates
     lappend row_height $height
-    lappend row_extent [list [expr {-$total / 2.0}] [expr {$total / 2.0}]]
+    lappend row_extent [list [lindex $lefts 0] [expr {[lindex $lefts end] + [lindex $widths end]}]]
 }
 
 # MIM CAPACITORS
@@ -383,7 +426,8 @@ foreach item [lrange $cap_items 0 [expr {$half_caps - 1}]] {
     set cap_group [expr {$cap_group + [dict get $item width] + $mim_clear}]
 }
 set column_band [expr {[llength $column_ports] * $trunk_pitch + 2 * $mim_clear}]
-set half_width [expr {max([lmax [lmap e $row_extent {lindex $e 1}]], $cap_group + $column_band / 2.0)}]
+set quiet 0.7    ;# room kept free either side of VIN and VBN
+set half_width [expr {max([lmax [lmap e $row_extent {expr {max(-[lindex $e 0], [lindex $e 1])}}]], $cap_group + $column_band / 2.0)}]
 
 # CHANNEL NETS
 # Channel c lies below row c. Its lower part (half 2c) holds the gate tracks of row c-1, its
@@ -397,7 +441,8 @@ for {set r 0} {$r < $row_count} {incr r} {
     foreach g [lindex $row_gates $r] {dict lappend half_pins [expr {2 * $r + 2}] [lrange $g 0 1]}
 }
 
-# MIM pins: bottom plate on metal 3, top plate brought down on metal 4 to a via
+# MIM pins: bottom plate on metal 3, top plate brought down on metal 4 to a via. The right
+# pair is drawn flipped, so that CK and the gate nodes meet both pairs alike.
 set x [expr {-$half_width}]
 set index 0
 foreach item $cap_items {
@@ -406,11 +451,21 @@ foreach item $cap_items {
     }
     set shapes [dict get $item shapes]
     lassign [shapes_bbox [dict create m3 [dict get $shapes metal3]]] bx0 by0 bx1 by1
-    dict set item dx [expr {$x - $bx0}]
+    set flip [expr {$index >= $half_caps}]
+    dict set item flip $flip
+    dict set item left $x
     dict set item by0 $by0
     lassign [lindex [dict get $shapes mimcapcontact] 0] tx0 ty0 tx1 ty1
-    set top_x [expr {round(($tx0 + $tx1) / 2.0 / 0.005) * 0.005 + [dict get $item dx]}]
-    set bottom_x [expr {$bx1 + [dict get $item dx] - 0.4}]
+    set tc [expr {round(($tx0 + $tx1) / 2.0 / 0.005) * 0.005}]
+    if {$flip} {
+        dict set item dx [expr {$x + $bx1}]
+        set top_x [expr {$x + $bx1 - $tc}]
+        set bottom_x [expr {$x + 0.4}]
+    } else {
+        dict set item dx [expr {$x - $bx0}]
+        set top_x [expr {$x - $bx0 + $tc}]
+        set bottom_x [expr {$x + $bx1 - $bx0 - 0.4}]
+    }
     lassign [dict get $item nets] top_net bottom_net
     dict set item pins [list [list $top_x $top_net top [expr {$ty0 - $by0}]] [list $bottom_x $bottom_net bottom 0]]
     dict lappend half_pins $mim_half [list $top_x $top_net] [list $bottom_x $bottom_net]
@@ -441,7 +496,7 @@ foreach item $cap_items {
         set px [lindex $pin 0]
         lappend blocked [list [expr {$px - 0.21}] [expr {$px + 0.21}] $mim_half [expr {$mim_half + 1}]]
     }
-    set x0 [expr {[dict get $item dx] + [lindex [shapes_bbox [dict create m3 [dict get [dict get $item shapes] metal3]]] 0]}]
+    set x0 [dict get $item left]
     lappend blocked [list [expr {$x0 - $mim_clear + 0.3}] [expr {$x0 + [dict get $item width] + $mim_clear - 0.3}] \
         [expr {$mim_half + 2}] [expr {$mim_half + 2}]]
 }
@@ -452,18 +507,38 @@ dict for {net halves} $parts_of {
     set full [expr {$net in $column_ports}]
     if {[llength $halves] < 2 && !$full} continue
     if {$full} {
-        lappend spans [list $net -1 [expr {$mim_half + 2}] 1]
+        lappend spans [list $net -1 [expr {$mim_half + 2}] 2]
     } else {
-        lappend spans [list $net [lmin $halves] [lmax $halves] 0]
+        lappend spans [list $net [lmin $halves] [lmax $halves] [dict exists $partner $net]]
     }
 }
 set spans [lsort -integer -decreasing -index 3 $spans]
-set band_index 0
+set span_of [dict create]
+foreach entry $spans {dict set span_of [lindex $entry 0] [lrange $entry 1 2]}
+
+proc trunk_clear {x h0 h1} {
+    global blocked half_width
+    if {abs($x) > $half_width - 0.2} {return 0}
+    foreach b $blocked {
+        lassign $b bx0 bx1 bh0 bh1
+        if {$x + 0.19 + 0.3 > $bx0 && $x - 0.19 - 0.3 < $bx1 && $h1 + 1 >= $bh0 && $h0 - 1 <= $bh1} {return 0}
+    }
+    return 1
+}
+
+# A net and its partner take mirrored places, the left one leading. A doubled net has a
+# trunk on either side, since its one trunk would stand beside only one of a pair.
+set doubled {tail VTAP}
 foreach entry $spans {
     lassign $entry net h0 h1 full
+    set full [expr {$full == 2}]
+    if {[dict exists $trunk $net]} continue
+    set twin [expr {$net in $doubled ? $net : ""}]
+    if {[dict exists $partner $net] && [dict exists $span_of [dict get $partner $net]]} {
+        set twin [dict get $partner $net]
+    }
     if {$full} {
-        set want [expr {($band_index - ([llength $column_ports] - 1) / 2.0) * $trunk_pitch}]
-        incr band_index
+        set want [expr {([lsearch $column_ports $net] - ([llength $column_ports] - 1) / 2.0) * $trunk_pitch}]
     } else {
         set xs [dict get $pin_xs $net]
         set want [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
@@ -472,59 +547,158 @@ foreach entry $spans {
     for {set step 0} {$step < 2000 && $found eq ""} {incr step} {
         foreach sign {1 -1} {
             set x [expr {round(($want + $sign * $step * 0.05) / 0.005) * 0.005}]
-            if {abs($x) > $half_width - 0.2} continue
-            set clear 1
-            foreach b $blocked {
-                lassign $b bx0 bx1 bh0 bh1
-                if {$x + 0.19 + 0.3 > $bx0 && $x - 0.19 - 0.3 < $bx1 && $h1 + 1 >= $bh0 && $h0 - 1 <= $bh1} {
-                    set clear 0
-                    break
-                }
+            if {![trunk_clear $x $h0 $h1]} continue
+            if {$twin ne ""} {
+                lassign [dict get $span_of $twin] t0 t1
+                if {abs($x) < 0.5 || ![trunk_clear [expr {-$x}] $t0 $t1]} continue
             }
-            if {$clear} {set found $x; break}
+            set found $x
+            break
         }
     }
     if {$found eq ""} {error "no room for the trunk of $net"}
     dict set trunk $net $found
-    lappend blocked [list [expr {$found - 0.19}] [expr {$found + 0.19}] $h0 $h1]
+    set room [expr {$net in {VIN VBN} ? $quiet : 0.19}]
+    lappend blocked [list [expr {$found - $room}] [expr {$found + $room}] $h0 $h1]
+    if {$twin eq $net} {
+        dict set trunk $net [list $found [expr {-$found}]]
+        lappend blocked [list [expr {-$found - 0.19}] [expr {-$found + 0.19}] $h0 $h1]
+    } elseif {$twin ne ""} {
+        dict set trunk $twin [expr {-$found}]
+        lassign [dict get $span_of $twin] t0 t1
+        lappend blocked [list [expr {-$found - 0.19}] [expr {-$found + 0.19}] $t0 $t1]
+    }
 }
 
 # TRACKS
 # Metal 2, packed left edge first: nets of one channel part that do not overlap share a track.
-# A side port's first track runs out to its edge.
+# A side port's first track runs out to its edge; Q and QB run out side by side.
 set right [expr {$half_width + $edge_margin}]
 set left [expr {-$right}]
 set track_of [dict create]    ;# "half net" -> {track x0 x1 xs}
 set track_count [dict create]
 set port_done {}
+set swapped [dict create]
 foreach half [lsort -integer [dict keys $half_pins]] {
     set spans {}
+    set runs [dict create]
     foreach net [lsort -unique [lmap p [dict get $half_pins $half] {lindex $p 1}]] {
         set xs [lmap p [dict get $half_pins $half] {expr {[lindex $p 1] eq $net ? [lindex $p 0] : [continue]}}]
         set all $xs
-        if {[dict exists $trunk $net]} {lappend all [dict get $trunk $net]}
+        if {[dict exists $trunk $net]} {lappend all {*}[dict get $trunk $net]}
         set x0 [expr {[lmin $all] - 0.2}]
         set x1 [expr {[lmax $all] + 0.2}]
-        if {$net ni $port_done && $net in $left_ports} {set x0 $left; lappend port_done $net}
-        if {$net ni $port_done && $net in $right_ports} {set x1 $right; lappend port_done $net}
+        if {$net ni $port_done && $net in [concat $left_ports $right_ports]} {
+            dict set runs $net 1
+            lappend port_done $net
+        }
         lappend spans [list $net $x0 $x1 $xs]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net x0 x1 xs
-        set track -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.14 <= $x0} {set track $t; break}
+
+    # A pair of which one crosses the axis takes one symmetric extent on neighbouring tracks,
+    # between two VSS shields, so that both see the same neighbours. Which of the two lies lower
+    # alternates from one channel part to the next.
+    set across {}
+    foreach span $spans {
+        lassign $span net x0 x1
+        set twin [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
+        if {($x0 < -0.01 && $x1 > 0.01) || ([dict exists $runs $net] && [dict exists $runs $twin] && $net in $right_ports)} {
+            lappend across $net
+            if {[dict exists $partner $net]} {lappend across [dict get $partner $net]}
         }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $x1
-        } else {
-            lset ends $track $x1
-        }
-        dict set track_of "$half $net" [list $track $x0 $x1 $xs]
     }
-    dict set track_count $half [llength $ends]
+    set crossing {}
+    set sides {}
+    foreach span $spans {
+        if {[lindex $span 0] in $across} {lappend crossing $span} else {lappend sides $span}
+    }
+    set reach [dict create]
+    foreach span $crossing {
+        lassign $span net x0 x1
+        dict set reach $net [expr {max(-$x0, $x1)}]
+    }
+    set order {}
+    foreach span [lsort -real -index 1 $crossing] {
+        lassign $span net x0 x1 xs
+        if {[lsearch -index 0 $order $net] >= 0} continue
+        set twin [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
+        if {$twin ne "" && [dict exists $reach $twin]} {
+            set r [expr {max([dict get $reach $net], [dict get $reach $twin])}]
+            set both [lsort [list $net $twin]]
+            if {[dict exists $swapped $both]} {
+                set both [lreverse $both]
+                dict unset swapped $both
+            } else {
+                dict set swapped $both 1
+            }
+            set r [expr {max($r, abs([lindex [dict get $trunk VSS] 0]) + 0.2)}]
+            if {![string match VSS/* [lindex $order end 0]]} {
+                lappend order [list VSS/[llength $order] [expr {-$r}] $r {}]
+            }
+            foreach n $both {
+                set s [lindex $crossing [lsearch -index 0 $crossing $n]]
+                lappend order [list $n [expr {-$r}] $r [lindex $s 3]]
+            }
+            lappend order [list VSS/[llength $order] [expr {-$r}] $r {}]
+        } else {
+            lappend order $span
+        }
+    }
+
+    # side ports run out to their edge
+    proc run_out {span} {
+        global left right left_ports
+        upvar runs runs
+        lassign $span net x0 x1 xs
+        if {![dict exists $runs $net]} {return $span}
+        if {$net in $left_ports} {return [list $net $left $x1 $xs]}
+        return [list $net $x0 $right $xs]
+    }
+    set order [lmap span $order {run_out $span}]
+    set sides [lmap span $sides {run_out $span}]
+
+    # then the left side, each span's mirror image on its track, and the rest
+    set busy {}
+    proc place_span {span track} {
+        upvar busy busy track_of track_of half half
+        lassign $span net x0 x1 xs
+        if {$track < 0} {
+            for {set t 0} {$t < [llength $busy]} {incr t} {
+                set free 1
+                foreach b [lindex $busy $t] {
+                    if {$x0 < [lindex $b 1] + 0.14 && $x1 + 0.14 > [lindex $b 0]} {set free 0; break}
+                }
+                if {$free} {set track $t; break}
+            }
+        }
+        if {$track < 0} {set track [llength $busy]}
+        while {[llength $busy] <= $track} {lappend busy {}}
+        lset busy $track [concat [lindex $busy $track] [list [list $x0 $x1]]]
+        dict set track_of "$half $net" [list $track $x0 $x1 $xs]
+        return $track
+    }
+    foreach span $order {place_span $span [llength $busy]}
+    set rights [lsort -real -index 1 [lmap span $sides {expr {[lindex $span 1] >= -0.01 ? $span : [continue]}}]]
+    foreach span [lsort -real -index 1 $sides] {
+        lassign $span net x0 x1
+        if {$x0 >= -0.01} continue
+        set track [place_span $span -1]
+        set twin [expr {[dict exists $partner $net] ? [dict get $partner $net] : $net}]
+        set k [lsearch -index 0 $rights $twin]
+        if {$k < 0} continue
+        lassign [lindex $rights $k] - m0 m1
+        if {abs($m0 + $x1) > 0.05 || abs($m1 + $x0) > 0.05} continue
+        set free 1
+        foreach b [lindex $busy $track] {
+            if {$m0 < [lindex $b 1] + 0.14 && $m1 + 0.14 > [lindex $b 0]} {set free 0; break}
+        }
+        if {$free} {
+            place_span [lindex $rights $k] $track
+            set rights [lreplace $rights $k $k]
+        }
+    }
+    foreach span $rights {place_span $span -1}
+    dict set track_count $half [llength $busy]
 }
 
 # PLACEMENT UPWARDS
@@ -636,7 +810,11 @@ foreach item $cap_items {
     set dx [dict get $item dx]
     set dy [expr {$cap_y - [dict get $item by0]}]
     box values [u $dx] [u $dy] [u $dx] [u $dy]
-    getcell [dict get $item cell] child 0 0
+    if {[dict get $item flip]} {
+        getcell [dict get $item cell] h child 0 0
+    } else {
+        getcell [dict get $item cell] child 0 0
+    }
     foreach pin [dict get $item pins] {
         lassign $pin x net kind plate
         set ty [track_y $mim_half $net]
@@ -652,20 +830,23 @@ foreach item $cap_items {
     }
 }
 
-# tracks, trunks and port labels
+# tracks, trunks, net and port labels
 set trunk_ys [dict create]
+set named {}
 dict for {key t} $track_of {
     lassign $key half net
     lassign $t track x0 x1 xs
     set ty [track_y $half $net]
+    set net [lindex [split $net /] 0]    ;# VSS/k shields a crossing pair
     rect m2 $x0 [expr {$ty - 0.14}] $x1 [expr {$ty + 0.14}]
-    if {$x0 != $left && $x1 != $right} {
-        set xm [expr {($x0 + $x1) / 2}]
-        box values [u [expr {$xm - 0.1}]] [u [expr {$ty - 0.14}]] [u [expr {$xm + 0.1}]] [u [expr {$ty + 0.14}]]
+    if {$net ni $port_order && $net ni $named} {
+        set lx [lindex $xs 0]
+        box values [u [expr {$lx - 0.1}]] [u [expr {$ty - 0.1}]] [u [expr {$lx + 0.1}]] [u [expr {$ty + 0.1}]]
         label $net c m2
+        lappend named $net
     }
     if {[dict exists $trunk $net]} {
-        via2 [dict get $trunk $net] $ty
+        foreach x [dict get $trunk $net] {via2 $x $ty}
         dict lappend trunk_ys $net $ty
     }
     if {$x0 == $left} {
@@ -679,7 +860,8 @@ dict for {key t} $track_of {
         port make
     }
 }
-dict for {net x} $trunk {
+dict for {net xs} $trunk {
+  foreach x $xs {
     if {$net in $column_ports} {
         set y0 0
         set y1 $top
@@ -693,6 +875,7 @@ dict for {net x} $trunk {
         label $net s m3
         port make
     }
+  }
 }
 
 # OUTPUT
