@@ -66,7 +66,9 @@ Xlogic ckl rst_n {continued(f'q{k}' for k in range(1, 32))} b0 b1 b2 b3 b4
 {chr(10).join(f'Cd{j} d{j} 0 20f' for j in range(5))}
 Ccal_done cal_done 0 20f
 
-* KLU halves the run time of the whole circuit against the default sparse solver
+* KLU halves the run time of the whole circuit against the default sparse solver. Bypass with a
+* 100 ps step cap took 40 % more off and kept the codes at tt, but changed codes at ss, ff and
+* 500 MS/s, so neither is set.
 .options klu
 
 * The logic's XSPICE devices make ngspice cut trtol from 7 to 1, which nearly doubles the

@@ -70,7 +70,8 @@ Cb3 b3 0 20f
 Cb4 b4 0 20f
 Cckl ckl 0 50f
 
-* KLU takes about a fifth off the default solver's time here
+* KLU takes about a fifth off the default solver's time here. Bypass took another tenth off
+* but moved t_valid by 340 ps at ss and 100 C.
 .options klu
 
 .control

@@ -266,6 +266,8 @@ def steady_state(env, netlist, phases, track=None):
             control.append(f"let hi{name} = {phase['centre'](name)} + {phase['width']:.6f}")
             control += [f"let first{name} = lo{name}", f"let last{name} = hi{name}",
                         f"alter {phase['swept'](name)} dc = $&lo{name}"]
+        # A new trim alone needs these cycles too: without them the threshold at T16 moved by
+        # one bisection step and the residual rose from 1.8 to 4.8 mV.
         control += advance(SETTLE_CYCLES)
         for _ in range(phase["steps"]):
             for name in SLICES:
@@ -285,6 +287,8 @@ def steady_state(env, netlist, phases, track=None):
                         f"echo bisect_{label}{name} = $&{label}{name}",
                         f"echo window_{label}{name} = $&first{name} $&last{name}"]
 
+    # The step stays capped at the print step: a 200 ps cap moved the threshold at T31 by 2.5 mV,
+    # and bypass moved a trim range by one bisection step without saving time.
     stop = at[0] + 0.1 * period
     control[control.index("TRAN_PLACEHOLDER")] = f"tran 50p {stop:.6e}"
     sources = []
