@@ -237,6 +237,21 @@ Slice layout
   schematic's devices (1.5 s), and moves to ground every coupling under 0.05 fF at the
   comparator's own nodes and every coupling between other nets (0.7 s).
 
+Simulation time
+---------------
+
+* Three settings of the solver were tried on the whole circuit (signoff sim of the adc bench,
+  2026-12-23). Bypass with the internal step capped at 100 ps ran the calibration at 5.3 s
+  of CPU a cycle against 8.2 s at tt with the same codes, but at ss it changed the post-
+  calibration codes (23 16 16 16 against 31 28 16 16) and the ramp's failing region, and at
+  ff one ramp code. Bypass alone moved the delay bench's t_valid by 340 ps at ss and 100 C.
+  A 200 ps cap moved the slice's threshold at T31 by 2.5 mV, and gear ran 50 % slower. About
+  three quarters of the time is the evaluation of some 3150 transistor models, so none of
+  these is set and the whole-circuit runs stay at 7 to 10 s of CPU a cycle.
+* Settling cycles in the slice bench only where the mode changes (82 to 72 cycles in the
+  threshold run) moved the threshold at T16 by one bisection step and raised the residual
+  from 1.8 to 4.8 mV, so every new trim keeps its settling cycles.
+
 Open failures
 -------------
 
