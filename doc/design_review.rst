@@ -24,8 +24,9 @@ on signoff/pending.
      - Tail current source from a shared VBN, input pair in weak inversion.
      - slice bench prints trim_step_mv at T1 and T31, row trim_step (2.0 to 3.0 mV) at tt,
        ss and ff with 12 samples. The step still spreads with temperature (1.5 to 3.8 mV),
-       so the row is open. Tail headroom at T1, ss, -20 C was 183 mV of vds above vdsat in a
-       design deck that is not in the repository; a bench figure for it is on signoff/pending.
+       so the row is open. The delay bench prints tail_headroom_mv, the tail source's
+       drain-source voltage in slice 1 0.2 ns after CK with the input 0.5 LSB from T1
+       (row tail_headroom, at least 100 mV at ss, -20 C).
    * - R2
      - Conversion kickback of 31 gates into VIN through 100 ohm, invisible to calibration,
        can lose code 31.
@@ -124,7 +125,8 @@ on signoff/pending.
      - More tail current, less capacitance on the integrating nodes, the tail source in
        saturation at T1.
      - delay bench, comparator_delay_ns from CK at T1, T16 and T31 to the first SR output
-       that moves (row comparator_delay, 1.2 ns at ss, -20 and 100 C, on signoff/pending).
+       that moves (row comparator_delay, 1.2 ns at ss, -20 and 100 C, on signoff/pending),
+       and tail_headroom_mv for the tail source at T1 (row tail_headroom).
    * - L3
      - No 4-bit unit gives both range and residual: the unit spreads from 1.5 to 3.9 mV
        and the untrimmed sigma is 5.6 to 6.4 mV.
