@@ -84,7 +84,7 @@ def tail_headroom(time, wave, vdd, samples, after):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    worst_valid, worst_spread, errors, decisions, headroom = 0.0, 0.0, 0, [], []
+    worst_valid, spreads, errors, decisions, headroom = 0.0, [], 0, [], []
     for run in RUNS:
         time, wave = measure.read_wrdata(folder / run, NAMES)
         headroom.append(tail_headroom(time, wave, vdd, NEAR_T1, HEADROOM_AFTER))
@@ -95,13 +95,17 @@ def main():
             if result["valid"] is not None:
                 worst_valid = max(worst_valid, result["valid"])
             if result["spread"] is not None:
-                worst_spread = max(worst_spread, result["spread"])
+                spreads.append(result["spread"])
     if worst_valid == 0.0:
         raise measure.MeasureError("no output bit moved")
     if not decisions:
         raise measure.MeasureError("no comparator changed its decision")
     print(f"t_valid_ns = {worst_valid * 1e9:.4f}")
-    print(f"bit_spread_ps = {worst_spread * 1e12:.2f}")
+    # no cycle in which all five bits moved leaves bit_spread unmeasured, not zero
+    if spreads:
+        print(f"bit_spread_ps = {max(spreads) * 1e12:.2f}")
+    else:
+        print("delay: no cycle moved all five bits, so bit_spread_ps is not measured", file=sys.stderr)
     print(f"code_errors = {errors}")
     print(f"comparator_delay_ns = {max(decisions) * 1e9:.4f}")
     print(f"tail_headroom_mv = {min(headroom) * 1e3:.1f}")
