@@ -222,6 +222,19 @@ Slice layout
   a second routing layer on metal 4 took none of the 166 tracks (a via stack needs free
   metal 2 at its pin), and merging the latch and mux rows gave 2107 um2 but a -5.8 mV
   offset. A channel router with a track a net cannot reach the budget.
+* The slice was then placed by hand: the pair as two strips of 8 um fingers across the axis
+  (A B B A, each strip sharing its tail), the 16 um tail source over the tail switch, the
+  latch and resets on the axis above the pair, each trim bank as one strip with int_p
+  between every two switch fingers, the mode gates and sampling switches at the outer
+  edges, and the MIM capacitors over the pair. Every device now has the schematic's own
+  finger width, and no net has a grounded shield. The slice is 27.2 x 16.4 um (454 um2), and
+  the wiring is int_p 6.21 fF, int_n 5.70 fF, tail 5.45 fF, latch 2.7 fF, gate 5.1 fF and VIN
+  5.0 fF. The slice bench with the extracted slice then completed at tt.
+* The node between the tail switch and the tail source is one uncontacted diffusion. Its
+  label did not come back from the GDS, so the extraction named it a_n1600_298# and the
+  delay bench could not save it. make layout now extracts Magic's own database.
+* int_p carries 0.51 fF more than int_n, 0.26 fF of it from its lower drain facing the tail
+  source's column. The trim switch strip has no dummy and the pair has no dummy fingers.
 * The mirrored slice failed the same way. A transient of slice 1 alone at tt with its inner
   nodes saved (a design deck outside the repository) showed the integrating nodes falling
   at about 0.8 V/ns against 2.2 V/ns on the schematic, so the latch had not finished when

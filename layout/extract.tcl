@@ -2,8 +2,10 @@
 crashbackups stop
 drc off
 cd build/layout/extract
-gds read ../slice.gds
-load slice
+# The layout is read from Magic's own database: a label on bare diffusion (tail_switch) does
+# not come back from the GDS.
+addpath ../cells
+load ../slice
 select top cell
 expand
 extract do local

@@ -94,44 +94,17 @@ set devices {
     sr_qb_pb       pfet_01v8      1     0.15  1
 }
 
-# ROWS
-# Bottom to top, each left to right and mirrored about the slice's axis at x = 0: the middle
-# item of an odd row sits on the axis, and "|" marks the axis where the two sides differ in
-# count. NAME/2 is one half of a device's fingers (the input pair's ABBA), dummy:NAME one finger
-# of NAME with every terminal on the row's supply, and tap a substrate or well tie.
-set rows {
-    {tap cal_inv_p cal_nand_pb cal_nand_pa vin_inv_p vin_nand_pb vin_nand_pa
-         trim_p3_inv_p trim_p2_inv_p trim_p1_inv_p trim_p0_inv_p |
-         trim_n0_inv_p trim_n1_inv_p trim_n2_inv_p trim_n3_inv_p
-         ref_nand_pa ref_nand_pb ref_inv_p cks_inv_p mode_inv_p tap}
-    {tap cal_inv_n cal_nand_nb cal_nand_na vin_inv_n vin_nand_nb vin_nand_na
-         trim_p3_inv_n trim_p2_inv_n trim_p1_inv_n trim_p0_inv_n |
-         trim_n0_inv_n trim_n1_inv_n trim_n2_inv_n trim_n3_inv_n
-         ref_nand_na ref_nand_nb ref_inv_n cks_inv_n mode_inv_n tap}
-    {tap dummy:trim_p0_sw trim_p3_sw trim_p2_sw trim_p1_sw trim_p0_sw |
-         trim_n0_sw trim_n1_sw trim_n2_sw trim_n3_sw dummy:trim_n0_sw tap}
-    {tap dummy:trim_p0_cap trim_p3_cap trim_p2_cap trim_p1_cap trim_p0_cap |
-         trim_n0_cap trim_n1_cap trim_n2_cap trim_n3_cap dummy:trim_n0_cap tap}
-    {tap tail_switch/2 tail_source/2 dummy:in_p in_p/2 in_n/2 in_n/2 in_p/2 dummy:in_n tail_source/2 tail_switch/2 tap}
-    {tap sr_q_na sr_q_nb cross_np tail_trickle cross_nn sr_qb_nb sr_qb_na tap}
-    {tap sr_q_pa sr_q_pb reset_lp cross_pp reset_ip | reset_in cross_pn reset_ln sr_qb_pb sr_qb_pa tap}
-    {tap tg_cal_n tg_vin_n sample_pos_n | sample_neg_n tg_ref_n tg_off_n tap}
-    {tap tg_cal_p tg_vin_p sample_pos_p | sample_neg_p tg_ref_p tg_off_p tap}
-}
-set capacitors {hold_p boost_p boost_n hold_n}
-
-# PORTS
-# The column nets run through the slice on metal 3 and abut at the top and bottom edges. Their
-# order pairs a quiet net with each moving one across the axis, CK on it. VIN and its twin VBN
-# stand outermost, with room kept free beyond them, since VIN's load is budgeted.
+# PORTS AND MIRROR
+# The column nets run through the slice on metal 3 and abut at the top and bottom edges, CK on
+# the axis. The side ports leave on metal 2.
 set column_ports {VIN VDD CKS CK CAL VSS VBN}
 set left_ports {VTAP TP3 TP2 TP1 TP0}
 set right_ports {Q QB TN3 TN2 TN1 TN0}
 
-# MIRROR
-# Net pairs drawn as mirror images, left first
+# Net pairs drawn as mirror images. The right half is the left one drawn again with x negated
+# and each net replaced by its partner.
 set mirror {gate_p gate_n mux_p mux_n int_p int_n latch_p latch_n Q QB sr_q_x sr_qb_x
-    en_vin en_ref en_vin_b en_ref_b vin_nand_x ref_nand_x}
+    en_vin en_ref en_vin_b en_ref_b vin_nand_x ref_nand_x VIN VTAP}
 foreach k {0 1 2 3} {lappend mirror trim_p$k trim_n$k trim_p${k}_b trim_n${k}_b TP$k TN$k}
 set partner [dict create]
 foreach {a b} $mirror {
@@ -139,73 +112,135 @@ foreach {a b} $mirror {
     dict set partner $b $a
 }
 
-# GRID
-set finger_max  2.0    ;# wider fingers are split, so a wider device stretches its row
-set device_gap  0.45
-set track_pitch 0.42
-set trunk_pitch 0.7
-set channel_min 1.6    ;# keeps nwell clear of the next row's ndiff
-set edge_margin 0.3
-set mim_clear   1.4    ;# MIM plates and capm keep 1.2 and 1.34 um from other metal 3
-
 set schematic cells/slice.sp
 set outdir build/layout
-file mkdir $outdir/cells
 snap internal
 drc off
 
 # HELPERS
+set mx 1    ;# -1 while the right half is drawn
 proc u {v} {return [expr {round($v / 0.005)}]}
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    global mx
+    set a [expr {$mx * $x0}]
+    set b [expr {$mx * $x1}]
+    box values [u [expr {min($a, $b)}]] [u [expr {min($y0, $y1)}]] [u [expr {max($a, $b)}]] [u [expr {max($y0, $y1)}]]
     paint $layer
 }
 
+proc nm {net} {
+    global mx partner
+    if {$mx < 0 && [dict exists $partner $net]} {return [dict get $partner $net]}
+    return $net
+}
+
+proc name {net layer x y} {
+    global mx
+    set x [expr {$mx * $x}]
+    box values [u [expr {$x - 0.03}]] [u [expr {$y - 0.03}]] [u [expr {$x + 0.03}]] [u [expr {$y + 0.03}]]
+    label [nm $net] c $layer
+}
+
+proc rawname {net layer x y} {
+    global mx
+    set x [expr {$mx * $x}]
+    box values [u [expr {$x - 0.03}]] [u [expr {$y - 0.03}]] [u [expr {$x + 0.03}]] [u [expr {$y + 0.03}]]
+    label $net c $layer
+}
+
+proc mcon {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
 proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc via3 {x y} {
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+# poly contact, long side vertical (v) or horizontal (h)
+proc pcon {x y {dir v}} {
+    if {$dir eq "v"} {
+        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+        rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    } else {
+        rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+        rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    }
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# A strip of fingers sharing one diffusion. Along x (dir x) the fingers span y from t0 to t0+w,
+# along y they span x. Items alternate column, gate, column: a column is its net, or "-" for an
+# uncontacted one between two gates. Returns the centre of each item along the strip.
+proc strip {kind dir s0 t0 w l items} {
+    set diff [expr {$kind eq "pmos" ? "pdiff" : "ndiff"}]
+    set s $s0
+    set centres {}
+    set k 0
+    foreach item $items {
+        if {$k % 2} {
+            set s1 [expr {$s + $l}]
+            srect $dir $diff $s $t0 $s1 [expr {$t0 + $w}]
+            srect $dir poly $s [expr {$t0 - 0.13}] $s1 [expr {$t0 + $w + 0.13}]
+            srect $dir $kind $s $t0 $s1 [expr {$t0 + $w}]
+        } else {
+            set width 0.29
+            regexp {^(.*):([0-9.]+)$} $item -> item width
+            set s1 [expr {$s + $width}]
+            srect $dir $diff $s $t0 $s1 [expr {$t0 + $w}]
+            if {$item ne "-"} {
+                srect $dir ${diff}c [expr {$s + 0.06}] [expr {$t0 + 0.06}] [expr {$s1 - 0.06}] [expr {$t0 + $w - 0.06}]
+                srect $dir locali [expr {$s + 0.06}] [expr {$t0 - 0.02}] [expr {$s1 - 0.06}] [expr {$t0 + $w + 0.02}]
+            }
+        }
+        lappend centres [expr {($s + $s1) / 2.0}]
+        set s $s1
+        incr k
+    }
+    return $centres
+}
+
+proc srect {dir layer s0 t0 s1 t1} {
+    if {$dir eq "x"} {rect $layer $s0 $t0 $s1 $t1} else {rect $layer $t0 $s0 $t1 $s1}
+}
+
+# substrate (p) or well (n) tie
+proc tap {kind x0 y0 x1 y1} {
+    set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    rect $diff $x0 $y0 $x1 $y1
+    rect ${diff}cont [expr {$x0 + 0.12}] [expr {$y0 + 0.12}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}]
+    rect locali [expr {$x0 + 0.12}] [expr {$y0 + 0.04}] [expr {$x1 - 0.12}] [expr {$y1 - 0.04}]
 }
 
 proc lmin {values} {return [tcl::mathfunc::min {*}$values]}
 proc lmax {values} {return [tcl::mathfunc::max {*}$values]}
 
-# Rectangles of a saved cell by layer, in um
-proc cell_shapes {file} {
-    set shapes [dict create]
-    set layer ""
-    set handle [open $file]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1] && $layer ne "checkpaint"} {
-            dict lappend shapes $layer [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
-                [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
-        }
-    }
-    close $handle
-    return $shapes
+# li to metal 2 (or 3) at a column or bus line: contacts never stack, so each cut steps on by dy
+proc stack {x y dy {top 3}} {
+    mcon $x $y
+    set y1 [expr {$y + $dy}]
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $y1)}] [expr {$x + 0.115}] [expr {max($y, $y1)}]
+    via1 $x $y1
+    if {$top < 3} return
+    set y2 [expr {$y1 + $dy}]
+    rect m2 [expr {$x - 0.14}] [expr {min($y1, $y2)}] [expr {$x + 0.14}] [expr {max($y1, $y2)}]
+    via2 $x $y2
 }
 
-proc shapes_bbox {shapes} {
-    set xs {}
-    set ys {}
-    dict for {layer rects} $shapes {
-        foreach r $rects {
-            lappend xs [lindex $r 0] [lindex $r 2]
-            lappend ys [lindex $r 1] [lindex $r 3]
-        }
-    }
-    return [list [lmin $xs] [lmin $ys] [lmax $xs] [lmax $ys]]
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
-
 # SCHEMATIC
 # Connections come from the schematic itself, sizes from the table above.
 set handle [open $schematic]
@@ -249,638 +284,558 @@ dict for {name s} $sizes {
     if {![dict exists $table $name]} {error "$name of $schematic is not in the table"}
 }
 
-# DEVICE CELLS
-# Gate contacts go on top only, so sources and drains leave downwards on metal 1. min_effl
-# spreads the fingers until those contacts clear each other.
-set cell_of [dict create]
-proc device_cell {model w l nf} {
-    global cell_of outdir
-    set key [list $model $w $l $nf]
-    if {[dict exists $cell_of $key]} {return [dict get $cell_of $key]}
-    if {[string match cap_mim* $model]} {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l]
-    } else {
-        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
-            guard 0 topc 1 botc 0 min_allc 0 min_effl 0.25]
-    }
-    cellname filepath $cell $outdir/cells
-    writeall force $cell
-    set shapes [cell_shapes $outdir/cells/$cell.mag]
-    dict set cell_of $key [list $cell $shapes]
-    return [list $cell $shapes]
-}
 
+# DRAWING
 load slice
 cellname filepath slice $outdir
 box values 0 0 0 0
 
-# Drawn fingers of one device: count and width
-proc fingers {name} {
-    global table finger_max
-    lassign [dict get $table $name] model w l nf
-    set split [expr {int(ceil($w / $nf / $finger_max - 1e-6))}]
-    set count [expr {$nf * $split}]
-    return [list $count [expr {$w / $count}]]
-}
+# TAIL
+# The switch's drain and the source's source are one uncontacted diffusion, which widens from
+# the switch's 8 um finger to the source's 16 um one.
+set tail_y 0.75
+set ck_y [expr {$tail_y + 0.365}]
+set vbn_y [expr {$tail_y + 1.04}]
+set tail_top [expr {$vbn_y + 0.79}]
+rect ndiff -4 $tail_y 4 [expr {$vbn_y - 0.3}]
+rect ndiff -8 [expr {$vbn_y - 0.3}] 8 $tail_top
+rect ndiffc -3.94 [expr {$tail_y + 0.06}] 3.94 [expr {$tail_y + 0.23}]
+rect locali -4.02 [expr {$tail_y + 0.06}] 4.02 [expr {$tail_y + 0.23}]
+rect poly -4.13 [expr {$ck_y - 0.075}] 4.13 [expr {$ck_y + 0.075}]
+rect nmos -4 [expr {$ck_y - 0.075}] 4 [expr {$ck_y + 0.075}]
+rect poly -8.13 $vbn_y 8.13 [expr {$vbn_y + 0.5}]
+rect nmos -8 $vbn_y 8 [expr {$vbn_y + 0.5}]
+rect ndiffc -7.94 [expr {$tail_top - 0.23}] 7.94 [expr {$tail_top - 0.06}]
+rect locali -8.02 [expr {$tail_top - 0.23}] 8.02 [expr {$tail_top - 0.06}]
+name tail locali -6 [expr {$tail_top - 0.145}]
+name tail_switch ndiff -6 [expr {$vbn_y - 0.1}]
 
-# ROW ITEMS
-# An item: kind (device, tap), cell, shapes, nets of the columns left to right, gate net
-set items_of {}
-set anchors {}
-foreach row $rows {
-    set polarity ""
-    foreach entry $row {
-        set name [regsub {^dummy:|/2$} $entry ""]
-        if {$entry ni {tap |}} {
-            set polarity [string index [lindex [dict get $table $name] 0] 0]
-            break
-        }
-    }
-    set supply [expr {$polarity eq "p" ? "VDD" : "VSS"}]
-    set items {}
-    set count [llength $row]
-    set anchor [list [expr {$count % 2 ? "centre" : "axis"}] [expr {$count / 2}]]
-    foreach entry $row {
-        if {$entry eq "|"} {
-            set anchor [list axis [llength $items]]
-            continue
-        }
-        if {$entry eq "tap"} {
-            lappend items [dict create kind tap polarity $polarity net $supply width 0.41]
-            continue
-        }
-        set dummy [string match dummy:* $entry]
-        set half [string match */2 $entry]
-        set name [regsub {^dummy:|/2$} $entry ""]
-        lassign [dict get $table $name] model w l nf
-        lassign [fingers $name] count width
-        if {$dummy} {set count 1}
-        if {$half} {
-            if {$count % 2} {error "$name has an odd number of fingers for ABBA"}
-            set count [expr {$count / 2}]
-        }
-        lassign [device_cell $model $width $l $count] cell shapes
-        if {$dummy} {
-            set nets [list $supply $supply $supply $supply]
-        } else {
-            set nets [dict get $terminals $name]
-            if {[lindex $nets 3] ne $supply} {error "$name has its body on [lindex $nets 3]"}
-        }
-        lassign [shapes_bbox $shapes] x0 y0 x1 y1
-        lappend items [dict create kind device name $entry cell $cell shapes $shapes nets $nets \
-            width [expr {$x1 - $x0}] polarity $polarity]
-    }
-    lappend items_of $items
-    lappend anchors $anchor
+# trickle beside the source, on its gate line
+set tx 8.3
+rect ndiff $tx [expr {$vbn_y - 0.29}] [expr {$tx + 0.42}] $tail_top
+rect nmos $tx $vbn_y [expr {$tx + 0.42}] [expr {$vbn_y + 0.5}]
+rect poly 8.13 $vbn_y [expr {$tx + 0.55}] [expr {$vbn_y + 0.5}]
+foreach y [list [expr {$vbn_y - 0.145}] [expr {$tail_top - 0.145}]] {
+    rect ndiffc [expr {$tx + 0.06}] [expr {$y - 0.085}] [expr {$tx + 0.36}] [expr {$y + 0.085}]
+    rect locali [expr {$tx - 0.02}] [expr {$y - 0.085}] [expr {$tx + 0.44}] [expr {$y + 0.085}]
 }
+rect locali 8.02 [expr {$tail_top - 0.23}] [expr {$tx + 0.1}] [expr {$tail_top - 0.06}]
 
-# PLACEMENT ACROSS
-# Mirrored items get mirrored x. Pins are (x, net).
-set row_pins {}
-set row_gates {}
-set row_height {}
-set row_extent {}
-foreach items $items_of anchor $anchors {
-    lassign $anchor kind index
-    set widths [lmap item $items {dict get $item width}]
-    set lefts {}
-    if {$kind eq "centre"} {
-        set x [expr {-[lindex $widths $index] / 2.0}]
-        for {set i $index} {$i < [llength $items]} {incr i} {
-            lappend lefts $x
-            set x [expr {$x + [lindex $widths $i] + $device_gap}]
-        }
-        set x [expr {-[lindex $widths $index] / 2.0}]
-    } else {
-        set x [expr {$device_gap / 2.0}]
-        for {set i $index} {$i < [llength $items]} {incr i} {
-            lappend lefts $x
-            set x [expr {$x + [lindex $widths $i] + $device_gap}]
-        }
-        set x [expr {$device_gap / 2.0}]
+# PAIR
+# Common centroid along y, A B B A, the fingers 8 um long across the axis. Each strip shares its
+# tail between the two halves; a dummy poly line faces every drain, so that all four drains see
+# the same neighbours.
+set pair_y [expr {$tail_top + 0.6}]
+set s1 [strip nmoslvt y $pair_y -4 8 0.15 {int_p gate_p tail gate_n int_n}]
+set strip2_y [expr {$pair_y + 1.77}]
+set s2 [strip nmoslvt y $strip2_y -4 8 0.15 {int_n gate_n tail gate_p int_p}]
+set pair_top [expr {$strip2_y + 1.17}]
+set ia [list [lindex $s1 0] [lindex $s2 4]]
+set ib [list [lindex $s1 4] [lindex $s2 0]]
+set ga [list [lindex $s1 1] [lindex $s2 3]]
+set gb [list [lindex $s1 3] [lindex $s2 1]]
+set tails [list [expr {$tail_top - 0.145}] [lindex $s1 2] [lindex $s2 2]]
+set tail_m1_top $pair_top
+
+# LATCH
+# The nfets sit on the pair's axis, each under its pfet on one gate line; the two resets share
+# the VDD column on the axis.
+set latch_y [expr {$pair_top + 0.6}]
+set platch_y [expr {$latch_y + 1.85}]
+set gap_y [expr {$latch_y + 1.425}]
+set lp [strip pmos x -1.025 $platch_y 1 0.15 {VDD latch_n latch_p CK VDD CK latch_n latch_p VDD}]
+rect poly -0.295 [expr {$platch_y + 1.13}] 0.295 [expr {$platch_y + 1.28}]
+pcon 0 [expr {$platch_y + 1.35}] h
+foreach x {-0.88 0 0.88} {mcon $x [expr {$platch_y + 0.5}]}
+rect m1 -1.73 [expr {$platch_y + 0.385}] 1.73 [expr {$platch_y + 0.615}]
+name VDD m1 -1.2 [expr {$platch_y + 0.5}]
+set ri [strip pmos x -2.2 $platch_y 2 0.15 {int_p CK VDD}]
+foreach mx {1 -1} {
+    set ln [strip nmoslvt x -1.025 $latch_y 1 0.15 [list [nm int_p] [nm latch_n] [nm latch_p]]]
+    rect poly -0.735 [expr {$latch_y + 1.13}] -0.585 [expr {$platch_y - 0.13}]
+    rect poly -1.095 [expr {$gap_y - 0.165}] -0.585 [expr {$gap_y + 0.165}]
+    pcon -0.96 $gap_y
+    rect locali -0.525 [expr {$latch_y + 0.98}] -0.355 [expr {$platch_y + 0.02}]
+    name latch_p locali -0.44 [expr {$latch_y + 0.5}]
+    set y [expr {$mx > 0 ? $gap_y + 0.22 : $gap_y - 0.22}]
+    mcon -0.44 $y
+    rect m1 -0.555 [expr {$y - 0.115}] 1.075 [expr {$y + 0.115}]
+    rect m1 0.845 [expr {min($y, $gap_y) - 0.115}] 1.075 [expr {max($y, $gap_y) + 0.115}]
+    mcon 0.96 $gap_y
+
+    # pair gates and drains
+    set gys [expr {$mx > 0 ? $ga : $gb}]
+    foreach y $gys {
+        rect poly -4.6 [expr {$y - 0.075}] -4 [expr {$y + 0.075}]
+        pcon -4.5 $y
     }
-    for {set i [expr {$index - 1}]} {$i >= 0} {incr i -1} {
-        set x [expr {$x - $device_gap - [lindex $widths $i]}]
-        set lefts [linsert $lefts 0 $x]
+    rect locali -4.585 [expr {[lmin $gys] - 0.165}] -4.415 [expr {[lmax $gys] + 0.165}]
+    name gate_p locali -4.5 [lmin $gys]
+    foreach y [expr {$mx > 0 ? $ia : $ib}] {mcon -3.7 $y}
+    set int_y [expr {$latch_y + 0.25}]
+    rect m1 -3.815 $pair_y -3.585 [expr {$int_y + 0.115}]
+    mcon -0.88 $int_y
+    rect m1 -3.815 [expr {$int_y - 0.115}] -0.88 [expr {$int_y + 0.115}]
+    name int_p m1 -3.7 $pair_y
+
+    # reset of the integrating node
+    strip pmos x -2.2 $platch_y 2 0.15 [list [nm int_p] CK VDD]
+    mcon -2.055 [expr {$platch_y + 0.3}]
+    rect m1 -2.17 [expr {$int_y - 0.115}] -1.94 [expr {$platch_y + 0.3}]
+    rect poly -1.91 [expr {$platch_y + 2}] -1.76 [expr {$platch_y + 2.4}]
+    pcon -1.835 [expr {$platch_y + 2.4}]
+    stack -1.835 [expr {$platch_y + 2.4}] -0.6 2
+    mcon -1.615 [expr {$platch_y + 0.5}]
+
+    # tail switch gate
+    rect poly -4.635 [expr {$ck_y - 0.075}] -4 [expr {$ck_y + 0.075}]
+    pcon -4.5 $ck_y
+    stack -4.5 $ck_y -0.3 2
+}
+set mx 1
+rect m2 -1.965 [expr {$platch_y + 1.66}] 1.965 [expr {$platch_y + 1.94}]
+rect m2 -4.63 [expr {$ck_y - 0.44}] 4.63 [expr {$ck_y - 0.16}]
+mcon 0 [expr {$platch_y + 1.35}]
+rect m1 -0.115 [expr {$platch_y + 1.35}] 0.565 [expr {$platch_y + 1.96}]
+via1 0.45 [expr {$platch_y + 1.8}]
+rect m1 0.335 [expr {$platch_y + 1.35}] 0.565 [expr {$platch_y + 1.8}]
+foreach y [list [expr {$ck_y - 0.3}] [expr {$platch_y + 1.8}]] {via2 0 $y}
+foreach y $tails {mcon 0 $y}
+rect m1 -0.115 [expr {$tail_top - 0.29}] 0.115 $tail_m1_top
+rect nwell -2.4 [expr {$platch_y - 0.18}] 2.4 [expr {$platch_y + 2.18}]
+
+# VBN
+rect poly -8.535 $vbn_y -8 [expr {$vbn_y + 0.5}]
+pcon -8.4 [expr {$vbn_y + 0.25}]
+mcon -8.4 [expr {$vbn_y + 0.25}]
+rect m1 -8.515 0.72 -8.285 [expr {$vbn_y + 0.25}]
+via1 -8.4 0.72
+rect m2 -11.24 0.58 -8.27 0.86
+via2 -11.1 0.72
+
+
+# SIDES
+# Drawn for the left half and mirrored. On the right the VIN gate is the second VTAP gate and
+# the calibration gate is the off gate, tied to its supply.
+proc sn {net} {
+    global mx
+    if {$mx < 0} {
+        switch -- $net {
+            VIN {return VTAP}
+            en_cal {return VSS}
+            en_cal_b {return VDD}
+        }
     }
-    set placed {}
-    set sd {}
+    return [nm $net]
+}
+set bus_en_cal -13.3
+set bus_vtap -12.6
+set bus_vin -11.85
+set bus_en_vin -10.3
+set bus_en_cal_b -8.25
+set bus_en_vin_b -7.55
+set cap_y 2.88
+set sw_y 4.1
+set tgp_y 5.2
+foreach mx {1 -1} {
+    # mode gates and sampling nfet
+    strip nmoslvt y 0.75 -12.6 2 0.15 [list VTAP en_cal mux_p en_vin VIN]
+    rect poly -13.435 1.04 -12.6 1.19
+    pcon -13.3 1.115
+    rect locali -12.8 0.81 -12.6 0.98
+    rect poly -10.6 1.48 -10.165 1.63
+    rect poly -10.435 1.48 -10.165 2.215
+    pcon -10.3 2.05
+    strip nmoslvt x -9.95 0.8 1 0.15 [list mux_p CKS gate_p]
+    rect poly -9.66 1.8 -9.51 2.16
+    pcon -9.585 2.16
+    mcon -11.0 1.335
+    mcon -9.805 1.3
+    rect m1 -11.115 1.22 -9.69 1.45
+    name mux_p m1 -10.5 1.335
+    rect m1 -10.05 1.22 -9.69 1.81
+    via1 -9.805 1.65
+    rect m2 -9.935 1.49 -9.36 1.81
+    via2 -9.5 1.65
+    rect m3 -9.65 1.65 -9.35 6.5
+    stack -9.5 [expr {$tgp_y + 0.6}] 0.35
+    mcon -9.365 1.0
+    rect m1 -9.48 0.885 -8.835 1.115
+    rect m1 -9.065 0.885 -8.835 2.62
+    via1 -8.95 2.62
+    rect m2 -9.08 2.46 -8.82 3.74
+    rect m2 -9.08 3.46 -4.77 3.74
+    via1 -4.9 3.6
+    mcon -4.5 3.65
+    rect m1 -5.03 3.535 -4.385 3.765
+    rect locali -4.585 3.515 -4.415 3.9
+    name gate_p m2 -7 3.6
+    mcon -9.585 2.16
+    rect m1 -10.03 2.0 -9.47 2.32
+    via1 -9.9 2.16
+
+    # trim capacitors, a dummy at the outer end, then bits 0 to 3 inwards
+    set items {VSS}
+    foreach bit {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3} {lappend items [nm trim_p$bit] VSS}
+    set cap [strip nmos x -13.46 $cap_y 0.42 0.25 $items]
+    foreach k [lsearch -all $items VSS] {
+        if {$k % 2} continue
+        mcon [lindex $cap $k] [expr {$cap_y + 0.21}]
+    }
+    rect m1 -13.43 [expr {$cap_y + 0.095}] -5.1 [expr {$cap_y + 0.325}]
+    rect m1 -6.41 0.1 -6.18 [expr {$cap_y + 0.325}]
     set gates {}
-    set height 0
-    foreach item $items x $lefts {
-        set width [dict get $item width]
-        set centre [expr {round(($x + $width / 2.0) / 0.005) * 0.005}]
-        dict set item x $centre
-        if {[dict get $item kind] eq "tap"} {
-            lappend sd [list $centre [dict get $item net]]
-            set height [expr {max($height, 0.5)}]
-        } else {
-            set shapes [dict get $item shapes]
-            lassign [shapes_bbox $shapes] bx0 by0 bx1 by1
-            set diff [expr {[dict get $item polarity] eq "p" ? "pdiff" : "ndiff"}]
-            set diff_bottom [lmin [lmap r [dict get $shapes $diff] {lindex $r 1}]]
-            # origin offsets so that the cell sits centred at x and its diffusion starts at 0
-            dict set item dx [expr {$centre - ($bx0 + $bx1) / 2.0}]
-            dict set item dy [expr {-$diff_bottom}]
-            lassign [dict get $item nets] drain gate source
-            set columns [lsort -real [lmap r [dict get $shapes ${diff}c] {expr {([lindex $r 0] + [lindex $r 2]) / 2.0}}]]
-            # a mirrored device with an odd count of columns keeps its order
-            set flip [expr {$centre > 0.001 && [llength $columns] % 2 == 0}]
-            set k 0
-            foreach cx $columns {
-                set net [expr {($k % 2) == $flip ? $drain : $source}]
-                lappend sd [list [expr {$cx + [dict get $item dx]}] $net]
-                incr k
-            }
-            set pads [lsort -real -index 0 [lmap r [dict get $shapes polycont] {
-                list [expr {([lindex $r 0] + [lindex $r 2]) / 2.0 + [dict get $item dx]}] [lindex $r 1] [lindex $r 3]}]]
-            set pad_top [expr {[lindex $pads 0 2] + [dict get $item dy] + 0.03}]
-            set mid [lindex $pads [expr {[llength $pads] / 2}] 0]
-            dict set item pads $pads
-            dict set item pad_top $pad_top
-            lappend gates [list $mid $gate $pad_top]
-            set height [expr {max($height, $pad_top)}]
-        }
-        lappend placed $item
+    for {set k 1} {$k < [llength $items]} {incr k 2} {lappend gates [lindex $cap $k]}
+    foreach bit {0 1 2 3} first {0 1 3 7} last {0 2 6 14} {
+        rect poly [expr {[lindex $gates $first] - 0.125}] 3.43 [expr {[lindex $gates $last] + 0.125}] 3.58
     }
-    set items_of [lreplace $items_of [llength $row_pins] [llength $row_pins] $placed]
-    lappend row_pins $sd
-    lappend row_gates $gates
-    lappend row_height $height
-    lappend row_extent [list [lindex $lefts 0] [expr {[lindex $lefts end] + [lindex $widths end]}]]
+
+    # trim switches: int_p between every two, bit 3 next to the pair
+    set items {}
+    set cols {t0 P t1 P t2 P t2 P t3 P t3 P t3 P t3 P}
+    set gbits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3}
+    foreach c $cols g [concat $gbits {{}}] {
+        lappend items [expr {$c eq "P" ? [nm int_p] : [nm trim_p[string index $c 1]]}]
+        if {$g ne ""} {lappend items [nm trim_p${g}_b]}
+    }
+    set sw [strip pmos x -12.51 $sw_y 0.42 0.15 $items]
+    set ps {}
+    foreach k [lsearch -all $cols P] {
+        set x [lindex $sw [expr {2 * $k}]]
+        lappend ps $x
+        mcon $x [expr {$sw_y + 0.21}]
+    }
+    rect m1 [lindex $ps 0] [expr {$sw_y + 0.095}] -3.7 [expr {$sw_y + 0.325}]
+    name int_p m1 -9 [expr {$sw_y + 0.21}]
+    foreach bit {0 1 2 3} pad {-13.045 -11.93 -10.3 -7.3} sw_pad {-13.1 -11.3 -10.165 -9.0} {
+        set xs {}
+        foreach k [lsearch -all $cols t$bit] {
+            set x [lindex $sw [expr {2 * $k}]]
+            lappend xs $x
+            rect locali [expr {$x - 0.085}] 3.6 [expr {$x + 0.085}] [expr {$sw_y + 0.02}]
+        }
+        pcon $pad 3.6 h
+        rect locali [expr {min($pad, [lmin $xs]) - 0.085}] 3.515 [expr {max($pad, [lmax $xs]) + 0.085}] 3.685
+        name trim_p$bit locali [lmin $xs] 3.6
+        set gx {}
+        foreach k [lsearch -all $gbits $bit] {lappend gx [lindex $sw [expr {2 * $k + 1}]]}
+        rect poly [expr {min([lmin $gx] - 0.075, $sw_pad)}] [expr {$sw_y + 0.55}] [expr {max([lmax $gx] + 0.075, $sw_pad)}] [expr {$sw_y + 0.7}]
+        foreach x $gx {rect poly [expr {$x - 0.075}] [expr {$sw_y + 0.5}] [expr {$x + 0.075}] [expr {$sw_y + 0.7}]}
+        rect poly [expr {$sw_pad - 0.165}] [expr {$sw_y + 0.55}] [expr {$sw_pad + 0.165}] [expr {$sw_y + 0.7}]
+        pcon $sw_pad [expr {$sw_y + 0.75}] h
+        stack $sw_pad [expr {$sw_y + 0.75}] 0.2 2
+    }
+
+    # transmission gate pfets and the sampling pfet
+    rect locali -12.8 [expr {$tgp_y + 0.06}] -12.6 [expr {$tgp_y + 0.23}]
+    strip pmos y $tgp_y -12.6 4 0.15 [list VTAP en_cal_b mux_p:0.7 en_vin_b VIN]
+    set g1 [expr {$tgp_y + 0.365}]
+    set g2 [expr {$tgp_y + 1.215}]
+    rect poly -8.6 [expr {$g1 - 0.075}] -8.115 [expr {$g1 + 0.075}]
+    pcon -8.25 $g1
+    rect poly -8.6 [expr {$g2 - 0.075}] -7.415 [expr {$g2 + 0.075}]
+    pcon -7.55 $g2
+    strip pmos x -7.1 [expr {$tgp_y + 0.1}] 1 0.15 [list mux_p cks_b gate_p]
+    rect locali -8.6 [expr {$tgp_y + 0.705}] -6.87 [expr {$tgp_y + 0.875}]
+    name mux_p locali -8.3 [expr {$tgp_y + 0.79}]
+    rect poly -6.81 [expr {$tgp_y + 1.1}] -6.66 [expr {$tgp_y + 1.45}]
+    pcon -6.735 [expr {$tgp_y + 1.45}]
+    stack -6.515 [expr {$tgp_y + 0.5}] -0.55 2
+    rect m2 -6.645 3.46 -6.385 [expr {$tgp_y - 0.05}]
+
+    # column and bus contacts
+    foreach x [list $bus_vtap $bus_vin $bus_vtap $bus_vin $bus_en_cal $bus_en_vin $bus_en_cal_b $bus_en_vin_b] \
+        y [list 0.895 1.775 [expr {$tgp_y + 0.145}] [expr {$tgp_y + 1.435}] 1.115 2.05 $g1 $g2] \
+        dy {0.35 0.35 0.35 -0.35 0.35 0.35 0.35 0.35} {
+        if {$mx < 0 && $x == $bus_en_cal} {
+            mcon $x $y
+            rect m1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] $y
+            continue
+        }
+        stack $x $y $dy
+    }
 }
+set mx 1
+rect m2 -10.03 2.02 10.03 2.3
+via2 -0.7 2.16
+rect nwell -13.6 [expr {$sw_y - 0.18}] -4.34 [expr {$tgp_y + 1.76}]
+rect nwell 4.34 [expr {$sw_y - 0.18}] 13.6 [expr {$tgp_y + 1.76}]
+
+# LOGIC
+# One row on either side of the latch: nfets below, pfets above, gates on shared poly lines,
+# every input pad at pad_y in the gap.
+set ln_y 7.35
+set lp_y 9.25
+set pad_y 8.89
+set vss_y 7.075
+set vdd_y 10.755
+set pins [dict create]    ;# net -> {x y} ... in drawn coordinates
+
+proc pin {net x y} {
+    global pins mx
+    dict lappend pins $net [list [expr {$mx * $x}] $y]
+}
+
+proc gate_pad {x g side} {
+    global pad_y
+    if {$side < 0} {
+        rect poly [expr {$x - 0.135}] [expr {$pad_y - 0.165}] [expr {$g + 0.075}] [expr {$pad_y + 0.165}]
+    } else {
+        rect poly [expr {$g - 0.075}] [expr {$pad_y - 0.165}] [expr {$x + 0.135}] [expr {$pad_y + 0.165}]
+    }
+    pcon $x $pad_y
+}
+
+proc supply_li {x top bottom} {
+    rect locali [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top
+}
+
+proc inverter {x0 in out wn wp} {
+    global ln_y lp_y pad_y vss_y vdd_y
+    strip nmos x $x0 $ln_y $wn 0.15 [list VSS $in $out]
+    strip pmos x $x0 $lp_y $wp 0.15 [list VDD $in $out]
+    rect poly [expr {$x0 + 0.29}] [expr {$ln_y + $wn}] [expr {$x0 + 0.44}] $lp_y
+    gate_pad [expr {$x0 + 0.165}] [expr {$x0 + 0.365}] -1
+    rect locali [expr {$x0 + 0.5}] [expr {$ln_y + $wn - 0.1}] [expr {$x0 + 0.67}] [expr {$lp_y + 0.1}]
+    supply_li [expr {$x0 + 0.145}] $ln_y [expr {$vss_y - 0.085}]
+    supply_li [expr {$x0 + 0.145}] [expr {$vdd_y + 0.085}] [expr {$lp_y + $wp}]
+    pin $in [expr {$x0 + 0.165}] $pad_y
+    pin $out [expr {$x0 + 0.585}] $pad_y
+    rawname $out locali [expr {$x0 + 0.585}] $pad_y
+}
+
+proc nand {x0 a b out mid wn wp} {
+    global ln_y lp_y pad_y vss_y vdd_y
+    strip nmos x $x0 $ln_y $wn 0.15 [list $out $a -:0.29 $b VSS]
+    strip pmos x $x0 $lp_y $wp 0.15 [list VDD $a $out $b VDD]
+    rect poly [expr {$x0 + 0.29}] [expr {$ln_y + $wn}] [expr {$x0 + 0.44}] $lp_y
+    rect poly [expr {$x0 + 0.73}] [expr {$ln_y + $wn}] [expr {$x0 + 0.88}] $lp_y
+    gate_pad [expr {$x0 + 0.165}] [expr {$x0 + 0.365}] -1
+    gate_pad [expr {$x0 + 1.005}] [expr {$x0 + 0.805}] 1
+    set top [expr {$ln_y + $wn}]
+    rect locali [expr {$x0 + 0.06}] [expr {$top - 0.1}] [expr {$x0 + 0.67}] [expr {$top + 0.19}]
+    rect locali [expr {$x0 + 0.5}] [expr {$top - 0.1}] [expr {$x0 + 0.67}] [expr {$lp_y + 0.1}]
+    supply_li [expr {$x0 + 1.025}] $ln_y [expr {$vss_y - 0.085}]
+    supply_li [expr {$x0 + 0.145}] [expr {$vdd_y + 0.085}] [expr {$lp_y + $wp}]
+    supply_li [expr {$x0 + 1.025}] [expr {$vdd_y + 0.085}] [expr {$lp_y + $wp}]
+    pin $a [expr {$x0 + 0.165}] $pad_y
+    pin $b [expr {$x0 + 1.005}] $pad_y
+    pin $out [expr {$x0 + 0.585}] $pad_y
+    rawname $out locali [expr {$x0 + 0.585}] $pad_y
+    rawname $mid ndiff [expr {$x0 + 0.585}] [expr {$ln_y + 0.1}]
+}
+
+set slots {-12.86 -11.86 -10.86 -9.86 -8.86 -7.86 -6.42 -5.42 -3.98}
+foreach mx {1 -1} side {p n} {
+    foreach k {0 1 2 3} {
+        inverter [lindex $slots $k] T[string toupper $side]$k trim_${side}${k}_b 0.42 0.42
+    }
+    set sr [expr {$mx > 0 ? {Q latch_p QB sr_q_x} : {QB latch_n Q sr_qb_x}}]
+    lassign $sr out a b mid
+    nand [lindex $slots 8] $a $b $out $mid 1 1
+    if {$mx > 0} {
+        inverter [lindex $slots 4] en_cal_b en_cal 0.84 0.84
+        nand [lindex $slots 5] CKS CAL en_cal_b cal_nand_x 0.84 0.84
+        inverter [lindex $slots 6] en_vin_b en_vin 0.84 0.84
+        nand [lindex $slots 7] CKS cal_b en_vin_b vin_nand_x 0.84 0.84
+    } else {
+        inverter [lindex $slots 4] CAL cal_b 0.42 0.84
+        inverter [lindex $slots 5] CKS cks_b 0.42 1
+        inverter [lindex $slots 6] en_ref_b en_ref 0.84 0.84
+        nand [lindex $slots 7] CKS VDD en_ref_b ref_nand_x 0.84 0.84
+    }
+    # rails
+    rect locali -13.3 [expr {$vss_y - 0.085}] -2.8 [expr {$vss_y + 0.085}]
+    tap n -13.3 [expr {$vdd_y - 0.205}] -2.75 [expr {$vdd_y + 0.205}]
+    rect locali -13.3 [expr {$vdd_y - 0.085}] -2.45 [expr {$vdd_y + 0.085}]
+    mcon -13.2 $vdd_y
+    rect m1 -13.6 [expr {$vdd_y - 0.145}] -13.085 [expr {$vdd_y + 0.145}]
+    mcon -2.55 $vdd_y
+    rect m1 -2.665 $vdd_y -2.435 11.05
+    via1 -2.55 11.05
+    mcon -4.2 $vss_y
+    via1 -4.2 [expr {$vss_y + 0.25}]
+    rect m1 -4.315 $vss_y -4.085 [expr {$vss_y + 0.25}]
+    tap n -13.38 4.1 -12.97 4.55
+    mcon -13.175 4.325
+    rect m1 -13.6 4.18 -13.06 4.47
+    rect m1 -13.6 4.18 -13.4 $vdd_y
+    rect m1 -13.56 [expr {$vdd_y - 0.155}] -13.2 [expr {$vdd_y + 0.155}]
+}
+set mx 1
+rect m2 -4.33 [expr {$vss_y + 0.11}] 4.33 [expr {$vss_y + 0.39}]
+via2 1.4 [expr {$vss_y + 0.25}]
+rect nwell -13.6 [expr {$lp_y - 0.18}] 13.6 [expr {$vdd_y + 0.385}]
+
+# SUPPLY LINKS
+set mx 1
+rect m2 -2.68 10.91 2.68 11.19
+via2 -1.4 11.05
+via1 -1.0 [expr {$platch_y + 0.5}]
+rect m2 -1.54 [expr {$platch_y + 0.34}] -0.87 [expr {$platch_y + 0.66}]
+via2 -1.4 [expr {$platch_y + 0.5}]
+
+# LOCAL LINKS
+foreach mx {1 -1} {
+    # latch to the SR latch
+    set y [expr {$mx > 0 ? $gap_y + 0.22 : $gap_y - 0.22}]
+    via1 -0.2 $y
+    rect m2 -3.945 [expr {$y - 0.14}] -0.07 [expr {$y + 0.14}]
+    via1 -3.815 $y
+    rect m1 -3.93 $y -3.7 $pad_y
+    mcon -3.815 $pad_y
+
+    # trim switch gates from their inverters
+    foreach bit {0 1 2 3} drop {-13.1 -11.3 -10.165 -9.0} {
+        set out [expr {[lindex $slots $bit] + 0.585}]
+        rect m2 [expr {$drop - 0.13}] [expr {$sw_y + 0.95}] [expr {$drop + 0.13}] 7.1
+        via1 $drop 7.1
+        rect m1 [expr {min($drop, $out) - 0.13}] 6.94 [expr {max($drop, $out) + 0.13}] 7.26
+        rect m1 [expr {$out - 0.115}] 6.985 [expr {$out + 0.115}] 7.9
+        mcon $out 7.9
+    }
+
+    # sampling pfet gates
+    mcon -6.735 [expr {$tgp_y + 1.45}]
+    via1 -6.735 6.85
+}
+set mx 1
+rect m2 -6.865 6.71 6.865 6.99
+mcon 7.275 8.3
+rect m1 7.16 7.2 7.39 8.3
+rect m1 6.62 7.2 7.39 7.43
+rect m1 6.62 6.85 6.85 7.43
+
+# CHANNEL
+# Metal 2 tracks above the logic, metal 1 stubs down to the gate pads, metal 3 to the buses.
+# A pin: x and kind (pad, bus, edge).
+set nets {
+    CKS {{-7.695 pad} {-5.255 pad} {5.255 pad} {7.695 pad} {-0.7 bus}}
+    CAL {{-6.855 pad} {8.695 pad} {0.7 bus}}
+    cal_b {{-4.415 pad} {8.275 pad}}
+    Q {{-3.395 pad} {2.975 pad} {13.6 edge}}
+    QB {{3.395 pad} {-2.975 pad} {13.6 edge}}
+    VTAP {{-13.6 edge} {-12.6 bus} {11.85 bus} {12.6 bus}}
+    en_cal {{-8.275 pad} {-13.3 bus}}
+    en_cal_b {{-7.275 pad} {-8.695 pad} {-8.25 bus}}
+    en_vin {{-5.835 pad} {-10.3 bus}}
+    en_vin_b {{-4.835 pad} {-6.255 pad} {-7.55 bus}}
+    en_ref {{5.835 pad} {10.3 bus}}
+    en_ref_b {{4.835 pad} {6.255 pad} {7.55 bus}}
+    VDD {{-1.4 bus} {8.25 bus} {4.415 pad}}
+}
+foreach k {0 1 2 3} {
+    set x [expr {[lindex $slots $k] + 0.165}]
+    lappend nets TP$k [list [list -13.6 edge] [list $x pad]]
+    lappend nets TN$k [list [list 13.6 edge] [list [expr {-$x}] pad]]
+}
+set bus_from [dict create -13.3 1.815 -12.6 1.595 -10.3 2.75 -8.25 6.265 -7.55 7.115 \
+    11.85 1.775 12.6 1.595 10.3 2.75 7.55 7.115 8.25 6.265]
+set track0 11.55
+set pitch 0.52
+set busy {}
+foreach {net list} $nets {
+    set xs [lmap p $list {lindex $p 0}]
+    set x0 [lmin $xs]
+    set x1 [lmax $xs]
+    set t 0
+    while {1} {
+        set free 1
+        foreach b $busy {
+            lassign $b bt bx0 bx1
+            if {$bt == $t && $x0 < $bx1 + 0.6 && $x1 > $bx0 - 0.6} {set free 0; break}
+        }
+        if {$free} break
+        incr t
+    }
+    lappend busy [list $t $x0 $x1]
+    set y [expr {$track0 + $t * $pitch}]
+    rect m2 [expr {$x0 - 0.14}] [expr {$y - 0.14}] [expr {$x1 + 0.14}] [expr {$y + 0.14}]
+    foreach p $list {
+        lassign $p x kind
+        switch $kind {
+            pad {
+                mcon $x $pad_y
+                rect m1 [expr {$x - 0.115}] $pad_y [expr {$x + 0.115}] $y
+                via1 $x $y
+            }
+            bus {
+                if {[dict exists $bus_from $x]} {
+                    set from [dict get $bus_from $x]
+                    rect m3 [expr {$x - 0.15}] [expr {min($from, $y) - 0.19}] [expr {$x + 0.15}] [expr {max($from, $y) + 0.19}]
+                }
+                via2 $x $y
+            }
+            edge {
+                set side [expr {$x < 0 ? "w" : "e"}]
+                set e0 [expr {$x < 0 ? $x - 0.14 : $x - 0.3}]
+                box values [u [expr {$x < 0 ? $x : $x - 0.3}]] [u [expr {$y - 0.14}]] [u [expr {$x < 0 ? $x + 0.3 : $x}]] [u [expr {$y + 0.14}]]
+                label $net $side m2
+                port make
+            }
+        }
+    }
+    if {$net ni {VDD VTAP CKS CAL Q QB} && ![string match T?? $net] && ![string match T? $net]} {
+        box values [u [expr {$x0 - 0.03}]] [u [expr {$y - 0.03}]] [u [expr {$x0 + 0.03}]] [u [expr {$y + 0.03}]]
+        label $net c m2
+    }
+}
+set top [expr {$track0 + ([lmax [lmap b $busy {lindex $b 0}]] + 1) * $pitch + 0.2}]
 
 # MIM CAPACITORS
-# In one row above the last channel: hold and boost on either side, the column nets between.
-set cap_items {}
-foreach name $capacitors {
-    lassign [dict get $table $name] model w l
-    lassign [device_cell $model $w $l 1] cell shapes
-    lassign [shapes_bbox [dict create m3 [dict get $shapes metal3]]] x0 y0 x1 y1
-    lappend cap_items [dict create name $name cell $cell shapes $shapes width [expr {$x1 - $x0}] \
-        height [expr {$y1 - $y0}] nets [dict get $terminals $name]]
+# Boost under, hold over, one metal 4 line from both top plates down to the gate node between
+# them, 1.34 um from either plate edge.
+proc mim {x0 y0 size} {
+    set x1 [expr {$x0 + $size}]
+    set y1 [expr {$y0 + $size}]
+    rect m3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
+    rect mimcap $x0 $y0 $x1 $y1
+    rect mimcapcontact [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect m4 [expr {$x0 + 0.19}] [expr {$y0 + 0.19}] [expr {$x1 - 0.19}] [expr {$y1 - 0.19}]
 }
-set half_caps [expr {[llength $cap_items] / 2}]
-set cap_group 0
-foreach item [lrange $cap_items 0 [expr {$half_caps - 1}]] {
-    set cap_group [expr {$cap_group + [dict get $item width] + $mim_clear}]
+foreach mx {1 -1} {
+    mim -5.93 1.0 1.6
+    via2 -4.0 0.815
+    rect m3 -4.2 0.625 -3.81 1.2
+    mim -5.95 6.05 3.0
+    rect m3 -2.8 [expr {$vss_y + 0.05}] -2.2 [expr {$vss_y + 0.45}]
+    via2 -2.45 [expr {$vss_y + 0.25}]
+    rect m2 -5.33 3.46 -4.77 3.76
+    rect m2 -5.33 3.46 -5.07 4.13
+    via2 -5.2 4.13
+    rect m3 -5.4 3.94 -5.0 4.7
+    via3 -5.2 4.5
+    rect m4 -5.35 2.3 -5.05 6.35
 }
-set column_band [expr {[llength $column_ports] * $trunk_pitch + 2 * $mim_clear}]
-set quiet 0.7    ;# room kept free either side of VIN and VBN
-set half_width [expr {max([lmax [lmap e $row_extent {expr {max(-[lindex $e 0], [lindex $e 1])}}]], $cap_group + $column_band / 2.0)}]
-
-# CHANNEL NETS
-# Channel c lies below row c. Its lower part (half 2c) holds the gate tracks of row c-1, its
-# upper part (half 2c+1) the source and drain tracks of row c; the last channel's upper part
-# serves the MIMs, which sit above it.
-set row_count [llength $rows]
-set mim_half [expr {2 * $row_count + 1}]
-set half_pins [dict create]    ;# half -> {x net} ...
-for {set r 0} {$r < $row_count} {incr r} {
-    foreach p [lindex $row_pins $r] {dict lappend half_pins [expr {2 * $r + 1}] $p}
-    foreach g [lindex $row_gates $r] {dict lappend half_pins [expr {2 * $r + 2}] [lrange $g 0 1]}
+set mx 1
+# BOTTOM RAIL
+set edge 13.6
+tap p [expr {-$edge + 0.1}] 0.05 [expr {$edge - 0.1}] 0.46
+rect m1 [expr {-$edge + 0.1}] 0.1 [expr {$edge - 0.1}] 0.41
+for {set x -13} {$x <= 13.01} {set x [expr {$x + 1}]} {
+    rect viali [expr {$x - 0.085}] 0.17 [expr {$x + 0.085}] 0.34
 }
-
-# MIM pins: bottom plate on metal 3, top plate brought down on metal 4 to a via. The right
-# pair is drawn flipped, so that CK and the gate nodes meet both pairs alike.
-set x [expr {-$half_width}]
-set index 0
-foreach item $cap_items {
-    if {$index == $half_caps} {
-        set x [expr {$half_width - $cap_group + $mim_clear}]
-    }
-    set shapes [dict get $item shapes]
-    lassign [shapes_bbox [dict create m3 [dict get $shapes metal3]]] bx0 by0 bx1 by1
-    set flip [expr {$index >= $half_caps}]
-    dict set item flip $flip
-    dict set item left $x
-    dict set item by0 $by0
-    lassign [lindex [dict get $shapes mimcapcontact] 0] tx0 ty0 tx1 ty1
-    set tc [expr {round(($tx0 + $tx1) / 2.0 / 0.005) * 0.005}]
-    if {$flip} {
-        dict set item dx [expr {$x + $bx1}]
-        set top_x [expr {$x + $bx1 - $tc}]
-        set bottom_x [expr {$x + 0.4}]
-    } else {
-        dict set item dx [expr {$x - $bx0}]
-        set top_x [expr {$x - $bx0 + $tc}]
-        set bottom_x [expr {$x + $bx1 - $bx0 - 0.4}]
-    }
-    lassign [dict get $item nets] top_net bottom_net
-    dict set item pins [list [list $top_x $top_net top [expr {$ty0 - $by0}]] [list $bottom_x $bottom_net bottom 0]]
-    dict lappend half_pins $mim_half [list $top_x $top_net] [list $bottom_x $bottom_net]
-    lset cap_items $index $item
-    set x [expr {$x + [dict get $item width] + $mim_clear}]
-    incr index
+foreach x {-3 -1 1 3} {
+    mcon $x [expr {$tail_y + 0.145}]
+    rect m1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] [expr {$tail_y + 0.29}]
 }
+mcon [expr {$tx + 0.21}] [expr {$vbn_y - 0.145}]
+rect m1 [expr {$tx + 0.095}] 0.1 [expr {$tx + 0.325}] [expr {$vbn_y - 0.145}]
+via1 1.9 0.255
+rect m2 1.4 0.095 1.9 0.415
+via2 1.4 0.255
+name VSS m1 -7 0.255
 
-set parts_of [dict create]
-set pin_xs [dict create]
-dict for {half pins} $half_pins {
-    foreach p $pins {
-        lassign $p x net
-        if {![dict exists $parts_of $net] || $half ni [dict get $parts_of $net]} {
-            dict lappend parts_of $net $half
-        }
-        dict lappend pin_xs $net $x
-    }
-}
-
-# TRUNKS
-# One vertical metal 3 line a net, where the net uses more than one channel part. Lines keep
-# clear of each other, of the MIM stubs and, for column nets, of the capacitors. Spans are
-# counted in channel halves here, the capacitors being half 2n+3.
-set blocked {}
-foreach item $cap_items {
-    foreach pin [dict get $item pins] {
-        set px [lindex $pin 0]
-        lappend blocked [list [expr {$px - 0.21}] [expr {$px + 0.21}] $mim_half [expr {$mim_half + 1}]]
-    }
-    set x0 [dict get $item left]
-    lappend blocked [list [expr {$x0 - $mim_clear + 0.3}] [expr {$x0 + [dict get $item width] + $mim_clear - 0.3}] \
-        [expr {$mim_half + 2}] [expr {$mim_half + 2}]]
-}
-
-set trunk [dict create]
-set spans {}
-dict for {net halves} $parts_of {
-    set full [expr {$net in $column_ports}]
-    if {[llength $halves] < 2 && !$full} continue
-    if {$full} {
-        lappend spans [list $net -1 [expr {$mim_half + 2}] 2]
-    } else {
-        lappend spans [list $net [lmin $halves] [lmax $halves] [dict exists $partner $net]]
-    }
-}
-set spans [lsort -integer -decreasing -index 3 $spans]
-set span_of [dict create]
-foreach entry $spans {dict set span_of [lindex $entry 0] [lrange $entry 1 2]}
-
-proc trunk_clear {x h0 h1} {
-    global blocked half_width
-    if {abs($x) > $half_width - 0.2} {return 0}
-    foreach b $blocked {
-        lassign $b bx0 bx1 bh0 bh1
-        if {$x + 0.19 + 0.3 > $bx0 && $x - 0.19 - 0.3 < $bx1 && $h1 + 1 >= $bh0 && $h0 - 1 <= $bh1} {return 0}
-    }
-    return 1
-}
-
-# A net and its partner take mirrored places, the left one leading. A doubled net has a
-# trunk on either side, since its one trunk would stand beside only one of a pair.
-set doubled {tail VTAP}
-foreach entry $spans {
-    lassign $entry net h0 h1 full
-    set full [expr {$full == 2}]
-    if {[dict exists $trunk $net]} continue
-    set twin [expr {$net in $doubled ? $net : ""}]
-    if {[dict exists $partner $net] && [dict exists $span_of [dict get $partner $net]]} {
-        set twin [dict get $partner $net]
-    }
-    if {$full} {
-        set want [expr {([lsearch $column_ports $net] - ([llength $column_ports] - 1) / 2.0) * $trunk_pitch}]
-    } else {
-        set xs [dict get $pin_xs $net]
-        set want [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    }
-    set found ""
-    for {set step 0} {$step < 2000 && $found eq ""} {incr step} {
-        foreach sign {1 -1} {
-            set x [expr {round(($want + $sign * $step * 0.05) / 0.005) * 0.005}]
-            if {![trunk_clear $x $h0 $h1]} continue
-            if {$twin ne ""} {
-                lassign [dict get $span_of $twin] t0 t1
-                if {abs($x) < 0.5 || ![trunk_clear [expr {-$x}] $t0 $t1]} continue
-            }
-            set found $x
-            break
-        }
-    }
-    if {$found eq ""} {error "no room for the trunk of $net"}
-    dict set trunk $net $found
-    set room [expr {$net in {VIN VBN} ? $quiet : 0.19}]
-    lappend blocked [list [expr {$found - $room}] [expr {$found + $room}] $h0 $h1]
-    if {$twin eq $net} {
-        dict set trunk $net [list $found [expr {-$found}]]
-        lappend blocked [list [expr {-$found - 0.19}] [expr {-$found + 0.19}] $h0 $h1]
-    } elseif {$twin ne ""} {
-        dict set trunk $twin [expr {-$found}]
-        lassign [dict get $span_of $twin] t0 t1
-        lappend blocked [list [expr {-$found - 0.19}] [expr {-$found + 0.19}] $t0 $t1]
-    }
-}
-
-# TRACKS
-# Metal 2, packed left edge first: nets of one channel part that do not overlap share a track.
-# A side port's first track runs out to its edge; Q and QB run out side by side.
-set right [expr {$half_width + $edge_margin}]
-set left [expr {-$right}]
-set track_of [dict create]    ;# "half net" -> {track x0 x1 xs}
-set track_count [dict create]
-set port_done {}
-set swapped [dict create]
-foreach half [lsort -integer [dict keys $half_pins]] {
-    set spans {}
-    set runs [dict create]
-    foreach net [lsort -unique [lmap p [dict get $half_pins $half] {lindex $p 1}]] {
-        set xs [lmap p [dict get $half_pins $half] {expr {[lindex $p 1] eq $net ? [lindex $p 0] : [continue]}}]
-        set all $xs
-        if {[dict exists $trunk $net]} {lappend all {*}[dict get $trunk $net]}
-        set x0 [expr {[lmin $all] - 0.2}]
-        set x1 [expr {[lmax $all] + 0.2}]
-        if {$net ni $port_done && $net in [concat $left_ports $right_ports]} {
-            dict set runs $net 1
-            lappend port_done $net
-        }
-        lappend spans [list $net $x0 $x1 $xs]
-    }
-
-    # A pair of which one crosses the axis takes one symmetric extent on neighbouring tracks,
-    # between two VSS shields, so that both see the same neighbours. Which of the two lies lower
-    # alternates from one channel part to the next.
-    set across {}
-    foreach span $spans {
-        lassign $span net x0 x1
-        set twin [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
-        if {($x0 < -0.01 && $x1 > 0.01) || ([dict exists $runs $net] && [dict exists $runs $twin] && $net in $right_ports)} {
-            lappend across $net
-            if {[dict exists $partner $net]} {lappend across [dict get $partner $net]}
-        }
-    }
-    set crossing {}
-    set sides {}
-    foreach span $spans {
-        if {[lindex $span 0] in $across} {lappend crossing $span} else {lappend sides $span}
-    }
-    set reach [dict create]
-    foreach span $crossing {
-        lassign $span net x0 x1
-        dict set reach $net [expr {max(-$x0, $x1)}]
-    }
-    set order {}
-    foreach span [lsort -real -index 1 $crossing] {
-        lassign $span net x0 x1 xs
-        if {[lsearch -index 0 $order $net] >= 0} continue
-        set twin [expr {[dict exists $partner $net] ? [dict get $partner $net] : ""}]
-        if {$twin ne "" && [dict exists $reach $twin]} {
-            set r [expr {max([dict get $reach $net], [dict get $reach $twin])}]
-            set both [lsort [list $net $twin]]
-            if {[dict exists $swapped $both]} {
-                set both [lreverse $both]
-                dict unset swapped $both
-            } else {
-                dict set swapped $both 1
-            }
-            set r [expr {max($r, abs([lindex [dict get $trunk VSS] 0]) + 0.2)}]
-            if {![string match VSS/* [lindex $order end 0]]} {
-                lappend order [list VSS/[llength $order] [expr {-$r}] $r {}]
-            }
-            foreach n $both {
-                set s [lindex $crossing [lsearch -index 0 $crossing $n]]
-                lappend order [list $n [expr {-$r}] $r [lindex $s 3]]
-            }
-            lappend order [list VSS/[llength $order] [expr {-$r}] $r {}]
-        } else {
-            lappend order $span
-        }
-    }
-
-    # side ports run out to their edge
-    proc run_out {span} {
-        global left right left_ports
-        upvar runs runs
-        lassign $span net x0 x1 xs
-        if {![dict exists $runs $net]} {return $span}
-        if {$net in $left_ports} {return [list $net $left $x1 $xs]}
-        return [list $net $x0 $right $xs]
-    }
-    set order [lmap span $order {run_out $span}]
-    set sides [lmap span $sides {run_out $span}]
-
-    # then the left side, each span's mirror image on its track, and the rest
-    set busy {}
-    proc place_span {span track} {
-        upvar busy busy track_of track_of half half
-        lassign $span net x0 x1 xs
-        if {$track < 0} {
-            for {set t 0} {$t < [llength $busy]} {incr t} {
-                set free 1
-                foreach b [lindex $busy $t] {
-                    if {$x0 < [lindex $b 1] + 0.14 && $x1 + 0.14 > [lindex $b 0]} {set free 0; break}
-                }
-                if {$free} {set track $t; break}
-            }
-        }
-        if {$track < 0} {set track [llength $busy]}
-        while {[llength $busy] <= $track} {lappend busy {}}
-        lset busy $track [concat [lindex $busy $track] [list [list $x0 $x1]]]
-        dict set track_of "$half $net" [list $track $x0 $x1 $xs]
-        return $track
-    }
-    foreach span $order {place_span $span [llength $busy]}
-    set rights [lsort -real -index 1 [lmap span $sides {expr {[lindex $span 1] >= -0.01 ? $span : [continue]}}]]
-    foreach span [lsort -real -index 1 $sides] {
-        lassign $span net x0 x1
-        if {$x0 >= -0.01} continue
-        set track [place_span $span -1]
-        set twin [expr {[dict exists $partner $net] ? [dict get $partner $net] : $net}]
-        set k [lsearch -index 0 $rights $twin]
-        if {$k < 0} continue
-        lassign [lindex $rights $k] - m0 m1
-        if {abs($m0 + $x1) > 0.05 || abs($m1 + $x0) > 0.05} continue
-        set free 1
-        foreach b [lindex $busy $track] {
-            if {$m0 < [lindex $b 1] + 0.14 && $m1 + 0.14 > [lindex $b 0]} {set free 0; break}
-        }
-        if {$free} {
-            place_span [lindex $rights $k] $track
-            set rights [lreplace $rights $k $k]
-        }
-    }
-    foreach span $rights {place_span $span -1}
-    dict set track_count $half [llength $busy]
-}
-
-# PLACEMENT UPWARDS
-proc half_tracks {half} {
-    global track_count
-    return [expr {[dict exists $track_count $half] ? [dict get $track_count $half] : 0}]
-}
-set y $edge_margin
-set half_y [dict create]     ;# half -> y of its first track
-set row_y {}
-for {set c 0} {$c <= $row_count} {incr c} {
-    set start $y
-    set y [expr {$y + 0.3}]
-    dict set half_y [expr {2 * $c}] $y
-    set y [expr {$y + [half_tracks [expr {2 * $c}]] * $track_pitch + 0.1}]
-    dict set half_y [expr {2 * $c + 1}] $y
-    set y [expr {$y + [half_tracks [expr {2 * $c + 1}]] * $track_pitch}]
-    if {$c == $row_count} break
-    set y [expr {max($y + 0.1, $start + $channel_min)}]
-    lappend row_y $y
-    set y [expr {$y + [lindex $row_height $c]}]
-}
-set cap_y [expr {$y + $mim_clear + 0.6}]
-set top [expr {$cap_y + [lmax [lmap item $cap_items {dict get $item height}]] + $edge_margin}]
-
-proc track_y {half net} {
-    global track_of half_y track_pitch
-    return [expr {[dict get $half_y $half] + [lindex [dict get $track_of "$half $net"] 0] * $track_pitch}]
-}
-
-# DRAWING
-load slice
-
-# devices, gate bars and taps
-set r 0
-foreach items $items_of {
-    set base [lindex $row_y $r]
-    foreach item $items {
-        if {[dict get $item kind] eq "tap"} {
-            set x [dict get $item x]
-            set pol [dict get $item polarity]
-            set diff [expr {$pol eq "p" ? "nsubdiff" : "psubdiff"}]
-            set cont [expr {$pol eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
-            set y0 [expr {$base + 0.06}]
-            set y1 [expr {$base + 0.44}]
-            rect $diff [expr {$x - 0.205}] [expr {$y0 - 0.12}] [expr {$x + 0.205}] [expr {$y1 + 0.12}]
-            rect $cont [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-            rect li [expr {$x - 0.085}] [expr {$y0 - 0.08}] [expr {$x + 0.085}] [expr {$y1 + 0.08}]
-            rect viali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-            rect m1 [expr {$x - 0.115}] [expr {$y0 - 0.06}] [expr {$x + 0.115}] [expr {$y1 + 0.06}]
-            continue
-        }
-        set dx [dict get $item dx]
-        set dy [expr {[dict get $item dy] + $base}]
-        box values [u $dx] [u $dy] [u $dx] [u $dy]
-        getcell [dict get $item cell] child 0 0
-        set pads [dict get $item pads]
-        if {[llength $pads] > 1} {
-            lassign [lindex $pads 0] px0 py0 py1
-            set px1 [lindex $pads end 0]
-            rect m1 [expr {$px0 - 0.145}] [expr {$py0 + $dy - 0.03}] [expr {$px1 + 0.145}] [expr {$py1 + $dy + 0.03}]
-        }
-    }
-    incr r
-}
-
-# wells: one nwell over each run of pfet rows
-set r 0
-set well ""
-foreach items $items_of {
-    set pol [dict get [lindex $items 0] polarity]
-    set y0 [expr {[lindex $row_y $r] - 0.45}]
-    set y1 [expr {[lindex $row_y $r] + [lindex $row_height $r] + 0.4}]
-    lassign [lindex $row_extent $r] x0 x1
-    if {$pol eq "p"} {
-        if {$well eq ""} {
-            set well [list [expr {$x0 - 0.4}] $y0 [expr {$x1 + 0.4}] $y1]
-        } else {
-            lassign $well wx0 wy0 wx1 wy1
-            set well [list [expr {min($wx0, $x0 - 0.4)}] $wy0 [expr {max($wx1, $x1 + 0.4)}] $y1]
-        }
-    } elseif {$well ne ""} {
-        rect nwell {*}$well
-        set well ""
-    }
-    incr r
-}
-if {$well ne ""} {rect nwell {*}$well}
-
-# stubs from pins to their tracks
-for {set r 0} {$r < $row_count} {incr r} {
-    set base [lindex $row_y $r]
-    foreach p [lindex $row_pins $r] {
-        lassign $p x net
-        set ty [track_y [expr {2 * $r + 1}] $net]
-        rect m1 [expr {$x - 0.13}] [expr {$ty - 0.18}] [expr {$x + 0.13}] [expr {$base + 0.1}]
-        via1 $x $ty
-    }
-    foreach g [lindex $row_gates $r] {
-        lassign $g x net pad_top
-        set ty [track_y [expr {2 * $r + 2}] $net]
-        rect m1 [expr {$x - 0.13}] [expr {$base + $pad_top - 0.2}] [expr {$x + 0.13}] [expr {$ty + 0.18}]
-        via1 $x $ty
-    }
-}
-
-# capacitors and their stubs
-foreach item $cap_items {
-    set dx [dict get $item dx]
-    set dy [expr {$cap_y - [dict get $item by0]}]
-    box values [u $dx] [u $dy] [u $dx] [u $dy]
-    if {[dict get $item flip]} {
-        getcell [dict get $item cell] h child 0 0
-    } else {
-        getcell [dict get $item cell] child 0 0
-    }
-    foreach pin [dict get $item pins] {
-        lassign $pin x net kind plate
-        set ty [track_y $mim_half $net]
-        if {$kind eq "top"} {
-            set vy [expr {$cap_y - $mim_clear - 0.16}]
-            rect m4 [expr {$x - 0.2}] [expr {$vy - 0.165}] [expr {$x + 0.2}] [expr {$cap_y + $plate + 0.3}]
-            via3 $x $vy
-            rect m3 [expr {$x - 0.21}] [expr {$ty - 0.165}] [expr {$x + 0.21}] [expr {$vy + 0.16}]
-        } else {
-            rect m3 [expr {$x - 0.21}] [expr {$ty - 0.165}] [expr {$x + 0.21}] [expr {$cap_y + 0.3}]
-        }
-        via2 $x $ty
-    }
-}
-
-# tracks, trunks, net and port labels
-set trunk_ys [dict create]
-set named {}
-dict for {key t} $track_of {
-    lassign $key half net
-    lassign $t track x0 x1 xs
-    set ty [track_y $half $net]
-    set net [lindex [split $net /] 0]    ;# VSS/k shields a crossing pair
-    rect m2 $x0 [expr {$ty - 0.14}] $x1 [expr {$ty + 0.14}]
-    if {$net ni $port_order && $net ni $named} {
-        set lx [lindex $xs 0]
-        box values [u [expr {$lx - 0.1}]] [u [expr {$ty - 0.1}]] [u [expr {$lx + 0.1}]] [u [expr {$ty + 0.1}]]
-        label $net c m2
-        lappend named $net
-    }
-    if {[dict exists $trunk $net]} {
-        foreach x [dict get $trunk $net] {via2 $x $ty}
-        dict lappend trunk_ys $net $ty
-    }
-    if {$x0 == $left} {
-        box values [u $left] [u [expr {$ty - 0.14}]] [u [expr {$left + 0.3}]] [u [expr {$ty + 0.14}]]
-        label $net w m2
-        port make
-    }
-    if {$x1 == $right} {
-        box values [u [expr {$right - 0.3}]] [u [expr {$ty - 0.14}]] [u $right] [u [expr {$ty + 0.14}]]
-        label $net e m2
-        port make
-    }
-}
-dict for {net xs} $trunk {
-  foreach x $xs {
-    if {$net in $column_ports} {
-        set y0 0
-        set y1 $top
-    } else {
-        set y0 [expr {[lmin [dict get $trunk_ys $net]] - 0.2}]
-        set y1 [expr {[lmax [dict get $trunk_ys $net]] + 0.2}]
-    }
-    rect m3 [expr {$x - 0.19}] $y0 [expr {$x + 0.19}] $y1
-    if {$net in $column_ports} {
-        box values [u [expr {$x - 0.19}]] 0 [u [expr {$x + 0.19}]] [u 0.38]
-        label $net s m3
-        port make
-    }
-  }
+foreach net $column_ports x {-11.85 -1.4 -0.7 0 0.7 1.4 -11.1} {
+    rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $top
+    box values [u [expr {$x - 0.19}]] 0 [u [expr {$x + 0.19}]] [u 0.38]
+    label $net s m3
+    port make
 }
 
 # OUTPUT
-box values [u $left] 0 [u $right] [u $top]
-puts "slice: [format %.2f [expr {$right - $left}]] x [format %.2f $top] um"
+box values [u -$edge] 0 [u $edge] [u $top]
+puts "slice: [format %.2f [expr {2 * $edge}]] x [format %.2f $top] um"
 save
 gds write $outdir/slice.gds
 quit -noprompt
