@@ -75,7 +75,7 @@ def tail_headroom(time, wave, vdd, samples, after):
     if rises.size <= max(samples):
         raise measure.MeasureError(f"{rises.size} CK edges, expected {max(samples) + 1}")
     instants = rises[list(samples)] + after
-    if instants[-1] > time[-1]:
+    if instants.max() > time[-1]:
         raise measure.MeasureError("the record ends before the last headroom instant")
     drop = np.interp(instants, time, wave["tail1"] - wave["tail_switch1"])
     return float(drop.min())
