@@ -47,7 +47,7 @@ signoff:
 
 # Couplings to these nets stay in the simulated slice from 0.05 fF; all others go to ground,
 # because the extraction's thousand small couplings made a slice-bench cycle twice as dear.
-SLICE_NODES := gate_p,gate_n,mux_p,mux_n,int_p,int_n,latch_p,latch_n,tail,VIN,VTAP
+SLICE_NODES := gate_p,gate_n,pre_p,pre_n,cas_p,cas_n,int_p,int_n,latch_p,latch_n,ptail,tail,VIN,VTAP
 
 # The slice drawn in Magic, and the schematic that LVS compares it with. Magic exits 0 on a
 # script error, so the GDS itself is the test.

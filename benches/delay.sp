@@ -77,7 +77,8 @@ Cckl ckl 0 50f
 .control
 * INPUT SCHEDULE
 * In LSB above VREFL, one value a sample: 0.5 LSB either side of thresholds 16, 1 and 31.
-* The input changes 1 ns after each edge, while the gate nodes are isolated.
+* The input changes 1 ns after each edge, so its source holds still while the decision kicks
+* VIN and the taps.
 compose level values 15.5 16.5 15.5 0.5 1.5 0.5 30.5 31.5 30.5
 
 * vectors made before the first analysis live in the constant plot
@@ -108,13 +109,13 @@ end
 alter @vvin[pwl] = [ $points ]
 save v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
 + v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
-+ v(xdut.xcore.xslice1.tail) v(xdut.xcore.xslice1.tail_switch)
++ v(xdut.xcore.xslice1.ptail) v(vin) v(xdut.xcore.t16)
 
 * TRIMS AT ZERO
 tran 20p 42n
 wrdata delay_zero.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
 + v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
-+ v(xdut.xcore.xslice1.tail) v(xdut.xcore.xslice1.tail_switch)
++ v(xdut.xcore.xslice1.ptail) v(vin) v(xdut.xcore.t16)
 
 * HEAVY NODES
 * Both trim words at 15 load both integrating nodes with the whole bank and leave the
@@ -125,6 +126,6 @@ alter vtn dc = $&high
 tran 20p 42n
 wrdata delay_heavy.txt v(clk) v(b0) v(b1) v(b2) v(b3) v(b4) v(xdut.xcore.ck)
 + v(q1) v(xdut.xcore.qb1) v(q16) v(xdut.xcore.qb16) v(q31) v(xdut.xcore.qb31)
-+ v(xdut.xcore.xslice1.tail) v(xdut.xcore.xslice1.tail_switch)
++ v(xdut.xcore.xslice1.ptail) v(vin) v(xdut.xcore.t16)
 .endc
 .end

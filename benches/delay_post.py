@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the delay bench: clock edge to the last output bit settled, bit spread, code check and comparator delay."""
+"""Figures of the delay bench: clock edge to the last output bit settled, bit spread, code check, comparator delay and kickback."""
 import os
 import sys
 from pathlib import Path
@@ -10,13 +10,16 @@ import numpy as np  # noqa: E402
 
 SLICES = [1, 16, 31]
 NAMES = (["clk", "b0", "b1", "b2", "b3", "b4", "ck"] + [f"{side}{k}" for k in SLICES for side in ("q", "qb")]
-         + ["tail1", "tail_switch1"])
+         + ["ptail1", "vin", "t16"])
 RUNS = ["delay_zero.txt", "delay_heavy.txt"]
 # expected code of the sample taken at each clock edge, from the deck's input schedule
 EXPECTED = [15, 15, 16, 15, 0, 1, 0, 30, 31, 30]
 FIRST_JUDGED = 1                    # the first sample follows the operating point
 NEAR_T1 = [4, 5, 6]                 # samples 0.5 LSB either side of threshold 1
 HEADROOM_AFTER = 0.2e-9             # into the decision, while the pair still integrates
+KICK_NODES = ["vin", "t16"]
+KICK_BEFORE = 20e-12                # reference, just ahead of the CK edge
+KICK_WINDOW = 0.3e-9
 
 
 def cycle_figures(time, wave, vdd, expected):
@@ -70,24 +73,48 @@ def comparator_delays(time, wave, vdd, samples):
 
 
 def tail_headroom(time, wave, vdd, samples, after):
-    """Smallest drain-source voltage of slice 1's tail source, a fixed time after CK rises."""
+    """Smallest drain voltage of slice 1's preamplifier tail source, whose source is VSS, a fixed time after CK rises."""
     rises = measure.crossings(time, wave["ck"], vdd / 2, rising=True)
     if rises.size <= max(samples):
         raise measure.MeasureError(f"{rises.size} CK edges, expected {max(samples) + 1}")
     instants = rises[list(samples)] + after
     if instants.max() > time[-1]:
         raise measure.MeasureError("the record ends before the last headroom instant")
-    drop = np.interp(instants, time, wave["tail1"] - wave["tail_switch1"])
-    return float(drop.min())
+    drain = np.interp(instants, time, wave["ptail1"])
+    return float(drain.min())
+
+
+def kick(time, ck, nodes, vdd, edges, before=KICK_BEFORE, window=KICK_WINDOW):
+    """Largest move of any node from its value just before a CK rising edge, within the window after it."""
+    if not nodes:
+        raise measure.MeasureError("no nodes to judge for kickback")
+    rises = measure.crossings(time, ck, vdd / 2, rising=True)
+    if len(edges) == 0 or rises.size <= max(edges):
+        raise measure.MeasureError(f"{rises.size} CK edges, expected {max(edges, default=0) + 1}")
+    worst = 0.0
+    for index in edges:
+        edge = rises[index]
+        if edge - before < time[0] or edge + window > time[-1]:
+            raise measure.MeasureError(f"the record does not cover the kick window of CK edge {index}")
+        inside = (time > edge) & (time < edge + window)
+        for name, wave in nodes.items():
+            if len(wave) != len(time):
+                raise measure.MeasureError(f"{name}: {len(wave)} values against {len(time)} time points")
+            reference = np.interp(edge - before, time, wave)
+            ends = np.interp([edge, edge + window], time, wave)
+            worst = max(worst, float(np.max(np.abs(np.concatenate([ends, wave[inside]]) - reference))))
+    return worst
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    worst_valid, spreads, errors, decisions, headroom = 0.0, [], 0, [], []
+    worst_valid, spreads, errors, decisions, headroom, kicks = 0.0, [], 0, [], [], []
+    judged = range(FIRST_JUDGED, len(EXPECTED))
     for run in RUNS:
         time, wave = measure.read_wrdata(folder / run, NAMES)
         headroom.append(tail_headroom(time, wave, vdd, NEAR_T1, HEADROOM_AFTER))
+        kicks.append(kick(time, wave["ck"], {name: wave[name] for name in KICK_NODES}, vdd, judged))
         for sample in comparator_delays(time, wave, vdd, len(EXPECTED))[FIRST_JUDGED:]:
             decisions += sample
         for result in cycle_figures(time, wave, vdd, EXPECTED)[FIRST_JUDGED:]:
@@ -109,6 +136,7 @@ def main():
     print(f"code_errors = {errors}")
     print(f"comparator_delay_ns = {max(decisions) * 1e9:.4f}")
     print(f"tail_headroom_mv = {min(headroom) * 1e3:.1f}")
+    print(f"kick_mv = {max(kicks) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Slice bench: three mismatched slices at T1, T16 and T31 calibrated by the real search, then their thresholds."""
+import os
 import re
 import sys
 from pathlib import Path
@@ -13,18 +14,26 @@ VVP = ROOT / "build" / "cosim" / "latchtree_cosim.vvp"
 
 SLICES = {"a": 1, "m": 16, "b": 31}  # bench name and ladder tap
 VIN_SHARE = ("3.1k", "16f")         # one slice's share of a 100 ohm source and its pad
-# sampled nodes against their sources at the sampling instant, in conversion
-TRACKED = (("gate_p", "vin"), ("gate_n", "tap"))
 CAL_SWITCH_GATES = {"en_cal", "en_cal_b", "dis_cal"}   # gate nets of the switch that feeds the tap in calibration
+
+# IDLE LOADS
+# The 28 slices that are not simulated, from one schematic slice at tt, 1.8 V, 27 C in a short
+# deck: 17.9 fC drawn from CK on a rising edge, and the bias lines' capacitance at 100 MHz with
+# VIN and VTAP at 1.0 V, 95 fF on VBN, 2.8 fF (CK low) and 5.6 fF (CK high) on VBS, 7.4 fF on VCAS.
 IDLE_SLICES = 28
-IDLE_CK_LOAD = 30e-15              # one slice draws 29 fF of charge on a CK edge (ss, tt)
-IDLE_CKS_LOAD = 9e-15               # and 9 fF on a CKS edge
-IDLE_VBN_LOAD = 50e-15              # tail source gate of one idle slice
+IDLE_CK_LOAD = 10e-15
+IDLE_VBN_LOAD = 95e-15
+IDLE_VBS_LOAD = 4.2e-15
+IDLE_VCAS_LOAD = 7.4e-15
+
+# CYCLES
 SETTLE_CYCLES = 2
 READ_FRACTION = 0.02                # decisions are read and sources moved this far after a clock edge
 STEP_CYCLES = 2
-TRACK_STEP = 0.3                    # V, the step that every gate node must settle after
-TRACK_LANDING = {"a": 0.7281, "m": 1.0094, "b": 1.2906}   # half an LSB above each tap
+MOVE_MARGIN = 0.1e-9                # a step at VIN follows CK's rising edge at the slices by this
+STEP_SIZE = 0.3                     # V, the step at VIN that the threshold must settle after
+HOLD_CYCLES = 1                     # cycles that VIN is held away before the step
+GAIN_PROBE = 0.005                  # V either side of the tap for the preamplifier's gain
 
 
 def figures(log, names):
@@ -44,12 +53,12 @@ def figures(log, names):
 def probed_netlist(env):
     """A copy of the netlist with a probe in series with the slice's calibration gate.
 
-    In calibration both gate nodes sample the tap, so the calibration-mode threshold can only
-    be moved by a source in that path. It carries a DC shift for the bisection and, during the
-    search, the comparator's input-referred noise: an estimate from .noise, because ngspice's
-    devices are silent in transient. The noise value changes while CK is high, when the gate
-    nodes are isolated, so each decision samples one value. Both slices take the same noise
-    sequence.
+    In calibration both preamplifier inputs sit on the tap, so the calibration-mode threshold
+    can only be moved by a source in that path. It carries a DC shift for the bisection and,
+    during the search, the comparator's input-referred noise: an estimate from .noise, because
+    ngspice's devices are silent in transient. The noise value changes a quarter period after
+    each clock edge, after CK has risen, so each decision sees one settled value.
+    Both slices take the same noise sequence.
     """
     text = Path(env["netlist"]).read_text()
     body = re.search(r"^\.subckt slice .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -57,16 +66,19 @@ def probed_netlist(env):
         raise measure.MeasureError("no slice subcircuit in the netlist")
     slice_text = body.group(0)
     # Devices are found by their nets, because an extracted slice renames and splits them
-    lines, count = [], 0
+    lines, count, inner = [], 0, set()
     for line in slice_text.splitlines():
         fields = line.split()
         if (len(fields) > 5 and fields[0][0] in "Xx" and fields[2] in CAL_SWITCH_GATES
                 and "VTAP" in (fields[1], fields[3])):
+            inner.add(fields[3] if fields[1] == "VTAP" else fields[1])
             fields[1:4:2] = ["vtap_probe" if node == "VTAP" else node for node in fields[1:4:2]]
             line, count = " ".join(fields), count + 1
         lines.append(line)
     if count < 2:
         raise measure.MeasureError(f"expected the devices of the calibration switch, found {count}")
+    if len(inner) != 1:
+        raise measure.MeasureError(f"the calibration switch reaches {len(inner)} nets: {', '.join(sorted(inner))}")
     patched = "\n".join(lines)
     probe = ("Vprobe vtap_shift VTAP dc 0\n"
              "Eprobe_noise vtap_probe vtap_shift slice_noise 0 1\n")
@@ -92,7 +104,10 @@ def noise_mv(env):
     lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
     deck = "\n".join([lines[0], f".include {env['header']}", f".include {env['netlist']}"] + lines[1:]) + "\n"
     log = spice.run(env["dir"] / "noise", "noise", deck)
-    return figures(log, ["noise_mv"])["noise_mv"]
+    values = figures(log, ["noise_mv", "preamp_mv", "strongarm_mv"])
+    print(f"noise estimate: preamplifier {values['preamp_mv']:.3f} mV, StrongARM at VIN "
+          f"{values['strongarm_mv']:.3f} mV", file=sys.stderr)
+    return values["noise_mv"]
 
 
 # COMMON CIRCUIT
@@ -110,18 +125,23 @@ def analog(env, netlist):
         "Vvrefl vrefl_src 0 {vrefl}",
         "Rvrefl vrefl_src vrefl 10",
         "Xladder vrefh vrefl " + " ".join(f"t{k}" for k in range(1, 32)) + " 0 ladder",
-        "Xbias vbn vdd 0 bias",
-        f"* estimated gate load of the {IDLE_SLICES} idle tail sources",
+        "Xbias vbn vbs vcas vdd 0 bias",
+        f"* estimated gate load of the {IDLE_SLICES} idle slices",
         f"Cvbn_idle vbn 0 {IDLE_SLICES * IDLE_VBN_LOAD:.3e}",
+        f"Cvbs_idle vbs 0 {IDLE_SLICES * IDLE_VBS_LOAD:.3e}",
+        f"Cvcas_idle vcas 0 {IDLE_SLICES * IDLE_VCAS_LOAD:.3e}",
         "",
         "* CLOCK",
         f"Vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {high:.4e} {period:.4e})",
         "Rclk clk_src clk 50",
-        "Xclkbuf clk cks ck ckl vdd 0 clkbuf",
-        f"* estimated gate load of the {IDLE_SLICES} idle slices",
+        "Xclkbuf clk ck ckl vdd 0 clkbuf",
         f"Cck_idle ck 0 {IDLE_SLICES * IDLE_CK_LOAD:.3e}",
-        f"Ccks_idle cks 0 {IDLE_SLICES * IDLE_CKS_LOAD:.3e}",
         "Cckl ckl 0 50f",
+        "",
+        "* VIN SOURCE",
+        "* The switch bypasses each slice's share of the source, so VIN can also be driven directly.",
+        "Vdirect direct 0 dc 0",
+        ".model direct_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12",
     ]
     for name, tap in SLICES.items():
         tp = " ".join(f"tp{name}{j}" for j in (3, 2, 1, 0))
@@ -131,8 +151,9 @@ def analog(env, netlist):
             f"* SLICE AT T{tap}",
             f"Vvin{name} vin{name}_src 0 dc 1",
             f"Rvin{name} vin{name}_src vin{name} {VIN_SHARE[0]}",
+            f"Svin{name} vin{name}_src vin{name} direct 0 direct_switch",
             f"Cvin{name} vin{name} 0 {VIN_SHARE[1]}",
-            f"X{name} vin{name} t{tap} vbn cks ck cal {tp} {tn} q{name} qb{name} vdd 0 slice",
+            f"X{name} vin{name} t{tap} vbn vbs vcas ck cal {tp} {tn} q{name} qb{name} vdd 0 slice",
             f"Cq{name} q{name} 0 10f",
             f"Cqb{name} qb{name} 0 10f",
         ]
@@ -199,61 +220,78 @@ def trim_codes(text):
 
 
 # THRESHOLDS
-def steady_state(env, netlist, phases, track=None):
+def steady_state(env, netlist, phases, gain=False):
     """Bisect each phase's swept source for every slice at once, in one continuous transient.
 
     The run stops just after a clock edge, before CK rises at the slices, and reads each
-    slice's decision of the sample before that edge, as the logic does in conversion. It then
-    moves the swept sources and resumes. The sample at the next edge follows a cut track phase
-    and is not read, so each step takes two cycles, every decision read follows one whole
-    track phase, and none follows an operating point. A phase may centre its window on an
+    slice's decision of the sample before that edge, as the logic does in conversion. A plain
+    phase then moves the swept sources and resumes. The sample at the next edge follows a cut
+    settling time and is not read, so each step takes two cycles and no decision read follows
+    an operating point. A step phase instead holds VIN a step away from the tap, moves it to
+    the trial level just after CK rises and reads the decision at the next edge, so the
+    threshold it finds is the one a cycle after the step. A phase may centre its window on an
     earlier phase's threshold.
     """
     period = env["period"]
     vdd = env["vdd"]
-    at = [READ_FRACTION * period]
-    level = f"{0.9 * vdd:.4f}"              # the sampling instant, CKS falling through 90 %
+    read = READ_FRACTION * period
+    at = [read]
+    cycles = {}
     # ngspice keeps a vector in the plot that was current when it was first made, so every
-    # loop variable is made before the first transient to live in the constant plot
+    # loop variable is made before the first analysis to live in the constant plot
     control = []
     for name in SLICES:
         control += [f"let {variable}{name} = 0" for variable in ("lo", "hi", "mid", "dec", "first", "last")]
         control += [f"let {phase['label']}{name} = 0" for phase in phases]
     saved = [f"v(q{name})" for name in SLICES] + [f"v(t{tap})" for tap in SLICES.values()]
-    if track:
-        saved += ["v(cks)"] + [f"v(vin{name})" for name in SLICES]
-        saved += [f"v(x{name}.{node})" for name in SLICES for node, _ in TRACKED]
+    saved += ["v(clk)", "v(ck)"]
 
-    def advance(cycles):
-        at[0] += cycles * period
+    def goto(time):
+        at[0] = time
         return [f"stop when time = {at[0]:.6e}", "resume"]
+
+    # preamplifier gain from operating points with CK low and CAL low, VIN either side of its tap
+    if gain:
+        for name in SLICES:
+            control += [f"let above{name} = 0", f"let below{name} = 0"]
+        control.append("op")
+        for name, tap in SLICES.items():
+            control += [f"let above{name} = v(t{tap}) + {GAIN_PROBE}", f"let below{name} = v(t{tap}) - {GAIN_PROBE}"]
+        for label in ("above", "below"):
+            control += [f"alter vvin{name} dc = $&{label}{name}" for name in SLICES]
+            control.append("op")
+            for name, tap in SLICES.items():
+                control += [f"let g{label}{name} = v(x{name}.pre_p) - v(x{name}.pre_n)",
+                            f"let i{label}{name} = v(vin{name}) - v(t{tap})",
+                            f"echo gain_out_{label}{name} = $&g{label}{name}",
+                            f"echo gain_in_{label}{name} = $&i{label}{name}"]
+        control += [f"alter vvin{name} dc = 1" for name in SLICES]
 
     at[0] += SETTLE_CYCLES * period
     control += ["save " + " ".join(saved), f"stop when time = {at[0]:.6e}", "TRAN_PLACEHOLDER"]
     control += [f"let tap{name} = v(t{tap})[length(v(t{tap})) - 1]" for name, tap in SLICES.items()]
     control += [f"echo bisect_tap{name} = $&tap{name}" for name in SLICES]
+    control += [f"meas tran ck_delay trig v(clk) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1",
+                "echo clock_to_ck = $&ck_delay",
+                f"let move_after = ck_delay + {MOVE_MARGIN}"]
 
-    # tracking after a large step: the gate nodes at the sampling instant against their sources
-    if track:
-        for label, before in track.items():
-            for name in SLICES:
-                control.append(f"alter vvin{name} dc = {before[name]:.6f}")
-            control += advance(SETTLE_CYCLES)
-            for name in SLICES:
-                control.append(f"alter vvin{name} dc = {TRACK_LANDING[name]:.6f}")
-            control += advance(STEP_CYCLES)
-            for name, tap in SLICES.items():
-                for node, source in TRACKED:
-                    key = f"{label}{name}_{node}"
-                    source_node = f"vin{name}" if source == "vin" else f"t{tap}"
-                    control += [f"meas tran g{key} find v(x{name}.{node}) when v(cks)={level} fall=LAST",
-                                f"meas tran s{key} find v({source_node}) when v(cks)={level} fall=LAST",
-                                f"let e{key} = g{key} - s{key}",
-                                f"echo track_{key} = $&e{key}"]
+    def decide():
+        # q high means the comparator saw its input above threshold, so the bound above moves down
+        lines = []
+        for name in SLICES:
+            lines += [f"let dec{name} = v(q{name})[length(v(q{name})) - 1]",
+                      f"if dec{name} > {vdd / 2}",
+                      f"  let hi{name} = mid{name}",
+                      "else",
+                      f"  let lo{name} = mid{name}",
+                      "end"]
+        return lines
 
     for phase in phases:
         label = phase["label"]
+        start = at[0]
         control.append(f"alter vcal dc = {vdd if phase['cal'] else 0}")
+        control.append(f"alter vdirect dc = {1 if phase.get('direct') else 0}")
         for name in SLICES:
             trim = phase["trim"][name]
             for j in range(4):
@@ -264,28 +302,34 @@ def steady_state(env, netlist, phases, track=None):
             control.append(f"alter {phase['fixed'](name)} dc = {phase['fixed_value'](name)}")
             control.append(f"let lo{name} = {phase['centre'](name)} - {phase['width']:.6f}")
             control.append(f"let hi{name} = {phase['centre'](name)} + {phase['width']:.6f}")
-            control += [f"let first{name} = lo{name}", f"let last{name} = hi{name}",
-                        f"alter {phase['swept'](name)} dc = $&lo{name}"]
+            control += [f"let first{name} = lo{name}", f"let last{name} = hi{name}"]
+            if "away" not in phase:
+                control.append(f"alter {phase['swept'](name)} dc = $&lo{name}")
         # A new trim alone needs these cycles too: without them the threshold at T16 moved by
         # one bisection step and the residual rose from 1.8 to 4.8 mV.
-        control += advance(SETTLE_CYCLES)
+        if phase.get("settle", SETTLE_CYCLES):
+            control += goto(at[0] + phase.get("settle", SETTLE_CYCLES) * period)
         for _ in range(phase["steps"]):
-            for name in SLICES:
-                control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
-                control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
-            control += advance(STEP_CYCLES)
-            for name in SLICES:
-                # q high means the comparator saw its input above threshold, so the bound above moves down
-                control += [f"let dec{name} = v(q{name})[length(v(q{name})) - 1]",
-                            f"if dec{name} > {vdd / 2}",
-                            f"  let hi{name} = mid{name}",
-                            "else",
-                            f"  let lo{name} = mid{name}",
-                            "end"]
+            if "away" in phase:
+                for name in SLICES:
+                    control.append(f"alter {phase['swept'](name)} dc = {phase['away'](name):.6f}")
+                edge = at[0] - read + HOLD_CYCLES * period
+                control += [f"let move_at = {edge:.6e} + move_after", "stop when time = $&move_at", "resume"]
+                for name in SLICES:
+                    control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
+                    control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
+                control += goto(edge + 2 * period + read)
+            else:
+                for name in SLICES:
+                    control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
+                    control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
+                control += goto(at[0] + STEP_CYCLES * period)
+            control += decide()
         for name in SLICES:
             control += [f"let {label}{name} = (lo{name} + hi{name}) / 2",
                         f"echo bisect_{label}{name} = $&{label}{name}",
                         f"echo window_{label}{name} = $&first{name} $&last{name}"]
+        cycles[label] = (at[0] - start) / period
 
     # The step stays capped at the print step: a 200 ps cap moved the threshold at T31 by 2.5 mV,
     # and bypass moved a trim range by one bisection step without saving time.
@@ -299,62 +343,110 @@ def steady_state(env, netlist, phases, track=None):
             + "\n* TRIMS AND MODE\n" + "\n".join(sources) + "\nVcal cal 0 dc 0\n"
             + noise_source(env, 0.0)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    run = "thresholds" if track else "trimmed"
+    run = "thresholds" if gain else "trimmed"
+    print(f"{run}: cycles a phase " + ", ".join(f"{label} {count:.0f}" for label, count in cycles.items()),
+          file=sys.stderr)
     log = spice.run(env["dir"] / run, run, deck, cycles=stop / period)
+
     names = [f"tap{name}" for name in SLICES] + [f"{phase['label']}{name}" for phase in phases for name in SLICES]
     values = figures(log, [f"bisect_{name}" for name in names])
     result = {name: values[f"bisect_{name}"] for name in names}
     for phase in phases:
-        for name in SLICES:
-            on_edge(phase, log, f"{phase['label']}{name}", result[f"{phase['label']}{name}"])
-    if track:
-        keys = [f"{label}{name}_{node}" for label in track for name in SLICES for node, _ in TRACKED]
-        errors = figures(log, [f"track_{key}" for key in keys])
-        result.update({f"track_{key}": errors[f"track_{key}"] for key in keys})
+        for name, tap in SLICES.items():
+            where = f"sample {env.get('sample', 'unknown')}, T{tap}"
+            on_edge(phase, log, f"{phase['label']}{name}", result[f"{phase['label']}{name}"], where)
+    delay = figures(log, ["clock_to_ck"])["clock_to_ck"]
+    print(f"{run}: CK rises {delay * 1e9:.3f} ns after the clock edge", file=sys.stderr)
+    if not read < delay < 0.25 * period - MOVE_MARGIN:
+        raise measure.MeasureError(f"CK rises {delay * 1e9:.3f} ns after the clock edge, outside the "
+                                   "quarter period that the reads and steps assume")
+    if gain:
+        keys = [f"gain_{side}_{label}{name}" for side in ("out", "in") for label in ("above", "below")
+                for name in SLICES]
+        result.update(figures(log, keys))
     return result
 
 
-def on_edge(phase, log, key, value):
+def on_edge(phase, log, key, value, where=""):
     """A bisection that ends at either end of its window has not found the threshold."""
+    place = f"{where}, {key}" if where else key
     found = re.findall(rf"^window_{key}\s*=\s*(\S+)\s+(\S+)", log, re.MULTILINE)
     if len(found) != 1:
-        raise measure.MeasureError(f"{key}: expected one window, found {len(found)}")
+        raise measure.MeasureError(f"{place}: expected one window, found {len(found)}")
     low, high = (float(bound) for bound in found[0])
     resolution = (high - low) / 2 ** phase["steps"]
     if min(value - low, high - value) < 1.5 * resolution:
-        raise measure.MeasureError(f"{key}: the threshold {value:.6f} V lies at the end of its window "
+        raise measure.MeasureError(f"{place}: the threshold {value:.6f} V lies at the end of its window "
                                    f"{low:.6f} to {high:.6f} V")
 
 
-def conversion_phase(label, trim, centre, width, steps):
+def conversion_phase(label, trim, centre, width, steps, direct=False):
     return {"label": label, "cal": False, "trim": trim, "width": width, "steps": steps, "centre": centre,
-            "swept": lambda name: f"vvin{name}", "fixed": lambda name: f"v.x{name}.vprobe",
+            "direct": direct, "swept": lambda name: f"vvin{name}", "fixed": lambda name: f"v.x{name}.vprobe",
             "fixed_value": lambda name: 0}
 
 
+def step_phase(label, centre, width, steps, away):
+    # the hold away from the tap settles the circuit, so the phase starts without idle cycles
+    phase = conversion_phase(label, {name: 0 for name in SLICES}, centre, width, steps)
+    phase.update({"away": away, "settle": 0})
+    return phase
+
+
 def calibration_phase(label, trim, width, steps):
-    # the probe raises the positive gate node, which acts as VIN does in conversion
+    # the probe raises the positive input, which acts as VIN does in conversion
     return {"label": label, "cal": True, "trim": trim, "width": width, "steps": steps,
             "centre": lambda name: "0", "swept": lambda name: f"v.x{name}.vprobe",
             "fixed": lambda name: f"vvin{name}", "fixed_value": lambda name: 1.0}
 
 
 # FIGURES
+def preamp_gains(first):
+    """Differential gain of each slice's preamplifier from its two operating points."""
+    gains = {}
+    for name, tap in SLICES.items():
+        keys = [f"gain_{side}_{label}{name}" for side in ("out", "in") for label in ("above", "below")]
+        missing = [key for key in keys if key not in first]
+        if missing:
+            raise measure.MeasureError(f"no gain reading {', '.join(missing)}")
+        swing = first[f"gain_in_above{name}"] - first[f"gain_in_below{name}"]
+        if swing <= 0:
+            raise measure.MeasureError(f"T{tap}: VIN did not move across the tap for the gain")
+        gains[tap] = (first[f"gain_out_above{name}"] - first[f"gain_out_below{name}"]) / swing
+    return gains
+
+
+def settle_errors(first):
+    """Threshold one cycle after a step against the steady one, in mV, for each slice and side."""
+    errors = {}
+    for name, tap in SLICES.items():
+        steady = first.get(f"untrimmed{name}")
+        if steady is None:
+            raise measure.MeasureError(f"T{tap}: no steady threshold")
+        for side in ("fromabove", "frombelow"):
+            key = f"{side}{name}"
+            if key not in first:
+                raise measure.MeasureError(f"T{tap}: no threshold after the step {side}")
+            errors[(tap, side)] = (first[key] - steady) * 1e3
+    return errors
+
+
 def slice_figures(first, second, codes):
     """The bench's figures from the thresholds of every slice, in mV.
 
     The trim moves the threshold by a compressing law, so the largest single step is the one
     from code 0 to code +1 or -1, and the range on each side is the threshold at code +15 or
-    -15. An offset is judged against the range on the side that corrects it.
+    -15. An offset is judged against the range on the side that corrects it. The calibrated
+    threshold in conversion is taken behind the source's share and behind 0 ohm, and the one
+    further from the threshold in calibration counts.
     """
-    labels = {"first": ("tap", "untrimmed", "plus1", "minus1", "plus15", "minus15"), "second": ("trimmed", "calmode")}
+    labels = {"first": ("tap", "untrimmed", "plus1", "minus1", "plus15", "minus15", "fromabove", "frombelow"),
+              "second": ("trimmed", "direct", "calmode")}
     for table, keys in ((first, labels["first"]), (second, labels["second"])):
         missing = [f"{key}{name}" for key in keys for name in SLICES if f"{key}{name}" not in table]
         if missing:
             raise measure.MeasureError(f"no threshold for {', '.join(missing)}")
-    if not any(key.startswith("track_") for key in first):
-        raise measure.MeasureError("no tracking error")
-    result = {"offset": {}, "steps": [], "ranges": [], "ratio": {}, "residual": 0.0, "shift": 0.0, "track": 0.0}
+    result = {"offset": {}, "steps": [], "ranges": [], "ratio": {}, "residual": 0.0, "shift": 0.0}
     for name, tap in SLICES.items():
         vtap = first[f"tap{name}"]
         zero = first[f"untrimmed{name}"]
@@ -366,19 +458,26 @@ def slice_figures(first, second, codes):
         result["ranges"].append(min(up, down))
         result["ratio"][tap] = offset / (down if offset > 0 else up)
         residual = (second[f"trimmed{name}"] - vtap) * 1e3
+        direct = (second[f"direct{name}"] - vtap) * 1e3
         calibrated = second[f"calmode{name}"] * 1e3
         result["residual"] = max(result["residual"], abs(residual))
-        result["shift"] = max(result["shift"], abs(residual - calibrated))
-        print(f"T{tap}: trim code {codes[name]:+d}, residual {residual:.3f} mV, "
-              f"calibration-mode threshold {calibrated:.3f} mV", file=sys.stderr)
-    for key, value in first.items():
-        if key.startswith("track_"):
-            result["track"] = max(result["track"], abs(value) * 1e3)
+        result["shift"] = max(result["shift"], abs(residual - calibrated), abs(direct - calibrated))
+        print(f"T{tap}: trim code {codes[name]:+d}, residual {residual:.3f} mV, driven directly "
+              f"{direct:.3f} mV, calibration-mode threshold {calibrated:.3f} mV", file=sys.stderr)
+    errors = settle_errors(first)
+    result["settle"] = max(abs(error) for error in errors.values())
+    for (tap, side), error in errors.items():
+        print(f"T{tap}: threshold a cycle after the step {side[4:]} {error:+.3f} mV", file=sys.stderr)
+    gains = preamp_gains(first)
+    result["gain"] = min(gains.values())
+    for tap, value in gains.items():
+        print(f"T{tap}: preamplifier gain {value:.3f}", file=sys.stderr)
     return result
 
 
 def main():
     env = spice.environment("slice")
+    env["sample"] = os.environ.get("SIGNOFF_SEED") or "without mismatch"
     if not VVP.exists():
         sys.exit(f"slice: {VVP} is missing; run make first")
     taps = {name: 0.7 + tap * 0.01875 for name, tap in SLICES.items()}
@@ -386,30 +485,29 @@ def main():
         return {name: code for name in SLICES}
     zero = every(0)
     probed = probed_netlist(env)
-    track = {
-        "down": {name: min(taps[name] + TRACK_STEP, 1.3) for name in SLICES},
-        "up": {name: max(taps[name] - TRACK_STEP, 0.7) for name in SLICES},
-    }
 
-    # untrimmed thresholds, the trim law and the tracking error
+    # untrimmed thresholds, the threshold after a step, the trim law and the gain
     def near(label, shift=0.0):
         return lambda name: f"{label}{name} + {shift}"
     first = steady_state(env, probed, [
-        conversion_phase("untrimmed", zero, lambda name: f"{taps[name]:.6f}", 0.04, 7),
-        conversion_phase("plus1", every(1), near("untrimmed", 0.004), 0.008, 6),
-        conversion_phase("minus1", every(-1), near("untrimmed", -0.004), 0.008, 6),
+        conversion_phase("untrimmed", zero, lambda name: f"{taps[name]:.6f}", 0.04, 9),
+        step_phase("fromabove", near("untrimmed"), 0.01, 7, lambda name: taps[name] + STEP_SIZE),
+        step_phase("frombelow", near("untrimmed"), 0.01, 7, lambda name: taps[name] - STEP_SIZE),
+        conversion_phase("plus1", every(1), near("untrimmed", 0.004), 0.008, 7),
+        conversion_phase("minus1", every(-1), near("untrimmed", -0.004), 0.008, 7),
         conversion_phase("plus15", every(15), near("untrimmed", 0.04), 0.036, 6),
         conversion_phase("minus15", every(-15), near("untrimmed", -0.04), 0.036, 6),
-    ], track=track)
+    ], gain=True)
 
     # the search, with the noise estimate on the comparator input
     noise = noise_mv(env)
     codes = calibrate(env, probed, noise * 1e-3)
 
-    # the calibrated thresholds in conversion and in calibration
+    # the calibrated thresholds in conversion, behind the source's share and direct, and in calibration
     second = steady_state(env, probed, [
-        conversion_phase("trimmed", codes, lambda name: f"{taps[name]:.6f}", 0.012, 6),
-        calibration_phase("calmode", codes, 0.012, 6),
+        conversion_phase("trimmed", codes, lambda name: f"{taps[name]:.6f}", 0.012, 8),
+        conversion_phase("direct", codes, near("trimmed"), 0.006, 7, direct=True),
+        calibration_phase("calmode", codes, 0.012, 8),
     ])
 
     result = slice_figures(first, second, codes)
@@ -426,7 +524,8 @@ def main():
     print(f"noise_estimate_mv = {noise:.4f}")
     print(f"residual_mv = {result['residual']:.4f}")
     print(f"cal_to_conversion_mv = {result['shift']:.4f}")
-    print(f"track_error_mv = {result['track']:.4f}")
+    print(f"settle_error_mv = {result['settle']:.4f}")
+    print(f"preamp_gain = {result['gain']:.4f}")
 
 
 if __name__ == "__main__":

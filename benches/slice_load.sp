@@ -1,27 +1,26 @@
-slice VIN load capacitance in the track phase of a conversion
+slice VIN load capacitance in conversion
 
 .param vin_dc=1.0
 
 * SUPPLY AND CONTROLS
 * No node is named after a parameter: ngspice replaces such a name on a long instance line.
 Vvdd supply 0 {vdd}
-Vcks cks 0 {vdd}
 Vck ck 0 0
 Vcal cal 0 0
 Vtrim trim 0 0
 Vvtap vtap 0 1.0
 
 * BIAS
-* The slice's own bias cell, because the trickle device holds the tail low and so sets how
-* far the pair's channels load the gate nodes.
+* The slice's own bias cell, because the preamplifier's tail current and cascode line set how
+* far the pair's channel loads VIN.
 .include cells/bias.sp
-Xbias vbn supply 0 bias
+Xbias vbn vbs vcas supply 0 bias
 
 * INPUT
 Vvin vin 0 dc {vin_dc} ac 1
 
-* SLICE, TRACKING VIN
-Xdut vin vtap vbn cks ck cal trim trim trim trim trim trim trim trim q qb supply 0 slice
+* SLICE IN RESET, MUX ON VIN
+Xdut vin vtap vbn vbs vcas ck cal trim trim trim trim trim trim trim trim q qb supply 0 slice
 Cq q 0 20f
 Cqb qb 0 20f
 

@@ -1,61 +1,52 @@
-.subckt slice VIN VTAP VBN CKS CK CAL TP3 TP2 TP1 TP0 TN3 TN2 TN1 TN0 Q QB VDD VSS
+.subckt slice VIN VTAP VBN VBS VCAS CK CAL TP3 TP2 TP1 TP0 TN3 TN2 TN1 TN0 Q QB VDD VSS
 
-* MUX GATE DRIVES
+* MUX DRIVE
+* The two enables are cross-coupled NORs, so the VIN gate is off before the tap gate turns on
+* and the other way round. They move only with CAL and inject nothing while converting.
 Xmode_inv_n cal_b CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
 Xmode_inv_p cal_b CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; static, minimum
-Xvin_nand_na en_vin_b CKS vin_nand_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair, fast opening edge
-Xvin_nand_nb vin_nand_x cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair, fast opening edge
-Xvin_nand_pa en_vin_b CKS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; opens the pfet of the gate
-Xvin_nand_pb en_vin_b cal_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; matches the other NAND
-Xvin_inv_n en_vin en_vin_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; opens the nfet of the gate
-Xvin_inv_p en_vin en_vin_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; drives one nfet gate
-Xcal_nand_na en_cal_b CKS cal_nand_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair, fast opening edge
-Xcal_nand_nb cal_nand_x CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair, fast opening edge
-Xcal_nand_pa en_cal_b CKS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; opens the pfet of the gate
-Xcal_nand_pb en_cal_b CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; matches the other NAND
-Xcal_inv_n en_cal en_cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; opens the nfet of the gate
-Xcal_inv_p en_cal en_cal_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; drives one nfet gate
-Xref_nand_na en_ref_b CKS ref_nand_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair, fast opening edge
-Xref_nand_nb ref_nand_x VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair, fast opening edge
-Xref_nand_pa en_ref_b CKS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; opens the pfet of the gate
-Xref_nand_pb en_ref_b VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; matches the other NAND
-Xref_inv_n en_ref en_ref_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; opens the nfet of the gate
-Xref_inv_p en_ref en_ref_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; drives one nfet gate
-Xcks_inv_n cks_b CKS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives two pfet gates
-Xcks_inv_p cks_b CKS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; fast rise, opens the pfets early
+Xvin_nor_na en_vin CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xvin_nor_nb en_vin en_cal VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xvin_nor_pa vin_nor_x CAL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair
+Xvin_nor_pb en_vin en_cal vin_nor_x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair
+Xcal_nor_na en_cal cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xcal_nor_nb en_cal en_vin VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xcal_nor_pa cal_nor_x cal_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair
+Xcal_nor_pb en_cal en_vin cal_nor_x VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; series pair
+Xvin_inv_n en_vin_b en_vin VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xvin_inv_p en_vin_b en_vin VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; static, minimum
+Xcal_inv_n en_cal_b en_cal VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
+Xcal_inv_p en_cal_b en_cal VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; static, minimum
 
-* SAMPLING GATES
-* CKS drives the sampling nfets directly, so both gate nodes are isolated before CK lifts them.
-* The mode gates behind them open one NAND later and only kick the mux nodes.
-Xsample_pos_n gate_p CKS mux_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; opens before CK, equal on both nodes
-Xsample_pos_p gate_p cks_b mux_p VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; opens before CK, equal on both nodes
-Xsample_neg_n gate_n CKS mux_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; opens before CK, equal on both nodes
-Xsample_neg_p gate_n cks_b mux_n VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; opens before CK, equal on both nodes
-Xtg_vin_n mux_p en_vin VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; equal to the other three, low resistance for tracking
-Xtg_vin_p mux_p en_vin_b VIN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; equal to the other three, low resistance for tracking
-Xtg_cal_n mux_p en_cal VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; equal to the other three, low resistance for tracking
-Xtg_cal_p mux_p en_cal_b VTAP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; equal to the other three, low resistance for tracking
-Xtg_ref_n mux_n en_ref VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; equal to the other three, low resistance for tracking
-Xtg_ref_p mux_n en_ref_b VTAP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; equal to the other three, low resistance for tracking
-Xtg_off_n mux_n VSS VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; never conducts, balances gate_p loading
-Xtg_off_p mux_n VDD VTAP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; never conducts, balances gate_p loading
+* CALIBRATION MUX
+* Four equal gates. At ss, -20 C the lvt nfet is off by body effect above about 0.85 V and the
+* lvt pfet is weak below 0.8 V. The widths hold the spread of the time constant along the
+* ladder near 100 ps at ss, -20 C, worst near T8.
+Xtg_vin_n gate_p en_vin VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; carries the low taps
+Xtg_vin_p gate_p en_vin_b VIN VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32  ; carries mid-range and the high taps
+Xtg_cal_n gate_p en_cal VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; equal to the VIN gate
+Xtg_cal_p gate_p en_cal_b VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32  ; equal to the VIN gate
+Xtg_ref_n gate_n VDD VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; always on
+Xtg_ref_p gate_n VSS VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32  ; always on
+Xtg_off_n gate_n VSS VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; never on, gives gate_n the same switches as gate_p
+Xtg_off_p gate_n VDD VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=2 ad=2.03 as=4.06 pd=15.16 ps=30.32  ; never on, gives gate_n the same switches as gate_p
 
-* SAMPLING CAPACITORS
-Xhold_p gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  ; holds the gate charge against the tail step
-Xhold_n gate_n VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  ; holds the gate charge against the tail step
-* The gates float during evaluation, so the tail step pulls them down with it. CK lifts both
-* by the same step through matched capacitors, which keeps the pair conducting at T1.
-Xboost_p gate_p CK sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  ; lifts both gates at the clock edge
-Xboost_n gate_n CK sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  ; lifts both gates at the clock edge
+* PREAMPLIFIER
+Xpre_in_p cas_p gate_p ptail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48  ; 16 um2 sets the untrimmed sigma
+Xpre_in_n cas_n gate_n ptail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48  ; 16 um2 sets the untrimmed sigma
+Xpre_cas_p pre_n VCAS cas_p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  ; long for output resistance, passes 0.7 % of the kick
+Xpre_cas_n pre_p VCAS cas_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32  ; long for output resistance, passes 0.7 % of the kick
+Xpre_load_p VDD pre_p VSS sky130_fd_pr__res_high_po w=1.41 l=40  ; about 9.5 kohm, wide for 0.75 % matching
+Xpre_load_n VDD pre_n VSS sky130_fd_pr__res_high_po w=1.41 l=40  ; about 9.5 kohm, wide for 0.75 % matching
+Xpre_tail ptail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; twice the bias diode, low drop at T1
 
-* INPUT PAIR AND TAIL
-Xin_p int_p gate_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 2.4 um2 for offset sigma, weak inversion
-Xin_n int_n gate_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  ; 2.4 um2 for offset sigma, weak inversion
-Xtail_source tail VBN tail_switch VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; mirror of bias, weak inversion for headroom
-Xtail_switch tail_switch CK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; wide, few mV drop at T1
-* A trickle current holds the tail still while the gates track, so the pair's subthreshold
-* charging of the tail does not pull the gates through the source resistance.
-Xtail_trickle tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a few percent of the tail current
+* STRONGARM PAIR AND TAIL
+* The clock switch sits above the current source, so the source's own source stays at VSS and
+* only its drain overlap kicks VBS when 31 tails switch at once.
+Xsa_in_p int_p pre_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; its gate charge kicks the preamplifier outputs, so kept small
+Xsa_in_n int_n pre_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; its gate charge kicks the preamplifier outputs, so kept small
+Xsa_switch tail CK tail_switch VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; evaluates while CK is high, few mV drop
+Xsa_tail tail_switch VBS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; eight times the VBS diode, decides in 1.1 ns at ss with full banks
 
 * LATCH
 Xcross_np latch_p latch_n int_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
@@ -64,10 +55,16 @@ Xcross_pp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 Xcross_pn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
 
 * RESET
-Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; precharge within reset
-Xreset_in int_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; precharge within reset
+Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
+Xreset_in int_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
 Xreset_lp latch_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
 Xreset_ln latch_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
+
+* INTEGRATING NODE BALLAST
+* Three units' worth of fixed MOS capacitance on each node, so the trim unit is a smaller share
+* of the node and the law stays near linear out to code 15.
+Xballast_p VSS int_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  ; three unit capacitors
+Xballast_n VSS int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  ; three unit capacitors
 
 * TRIM WORD INVERTERS
 Xtrim_p0_inv_n trim_p0_b TP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
@@ -88,46 +85,58 @@ Xtrim_n3_inv_n trim_n3_b TN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 Xtrim_n3_inv_p trim_n3_b TN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum
 
 * TRIM CAPACITORS ON int_p
-* The units of one bit share a node, so each bit is one instance with a finger a unit. That
-* keeps the unit's width for the model and halves the simulated devices. The junction areas
-* are those of separate units.
+* The units of one bit share a node, so each bit is one instance with a finger a unit. The
+* junction areas are those of separate units.
 Xtrim_p0_sw trim_p0 trim_p0_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_p0_cap VSS trim_p0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_p0_swn trim_p0 TP0 int_p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; keeps the unit on as the node falls
+Xtrim_p0_cap VSS trim_p0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
 Xtrim_p1_sw trim_p1 trim_p1_b int_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
-Xtrim_p1_cap VSS trim_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
+Xtrim_p1_swn trim_p1 TP1 int_p VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; keeps the unit on as the node falls
+Xtrim_p1_cap VSS trim_p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
 Xtrim_p2_sw trim_p2 trim_p2_b int_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
-Xtrim_p2_cap VSS trim_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
+Xtrim_p2_swn trim_p2 TP2 int_p VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; keeps the unit on as the node falls
+Xtrim_p2_cap VSS trim_p2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
 Xtrim_p3_sw trim_p3 trim_p3_b int_p VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
-Xtrim_p3_cap VSS trim_p3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
+Xtrim_p3_swn trim_p3 TP3 int_p VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; keeps the unit on as the node falls
+Xtrim_p3_cap VSS trim_p3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
 
 * TRIM CAPACITORS ON int_n
 Xtrim_n0_sw trim_n0 trim_n0_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit switch, passes VDD
-Xtrim_n0_cap VSS trim_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
+Xtrim_n0_swn trim_n0 TN0 int_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; keeps the unit on as the node falls
+Xtrim_n0_cap VSS trim_n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; unit capacitor, sets the trim step
 Xtrim_n1_sw trim_n1 trim_n1_b int_n VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node, pass VDD
-Xtrim_n1_cap VSS trim_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
+Xtrim_n1_swn trim_n1 TN1 int_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; keeps the unit on as the node falls
+Xtrim_n1_cap VSS trim_n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.244 as=0.244 pd=2.84 ps=2.84  ; 2 unit fingers on one node
 Xtrim_n2_sw trim_n2 trim_n2_b int_n VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node, pass VDD
-Xtrim_n2_cap VSS trim_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
+Xtrim_n2_swn trim_n2 TN2 int_n VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; keeps the unit on as the node falls
+Xtrim_n2_cap VSS trim_n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.488 as=0.488 pd=5.68 ps=5.68  ; 4 unit fingers on one node
 Xtrim_n3_sw trim_n3 trim_n3_b int_n VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node, pass VDD
-Xtrim_n3_cap VSS trim_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.25 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
+Xtrim_n3_swn trim_n3 TN3 int_n VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; keeps the unit on as the node falls
+Xtrim_n3_cap VSS trim_n3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.976 as=0.976 pd=11.36 ps=11.36  ; 8 unit fingers on one node
 
 * SR LATCH
-Xsr_q_na Q latch_p sr_q_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
-Xsr_q_nb sr_q_x QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+* Each latch node drives the bottom nfet of its NAND, whose source is VSS, so the latch node
+* sees the same gate capacitance whatever Q holds. With latch_p on the top nfet the CK kick
+* on the latch nodes differed by 7 mV after opposite decisions (about 0.7 mV of hysteresis
+* at VIN, ss).
+Xsr_q_na Q QB sr_q_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_q_nb sr_q_x latch_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair, state-independent load
 Xsr_q_pa Q latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives 10 fF in 0.2 ns at ss
 Xsr_q_pb Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holding side
-Xsr_qb_na QB latch_n sr_qb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
-Xsr_qb_nb sr_qb_x Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_qb_na QB Q sr_qb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair
+Xsr_qb_nb sr_qb_x latch_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; series pair, state-independent load
 Xsr_qb_pa QB latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives 10 fF in 0.2 ns at ss
 Xsr_qb_pb QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; holding side
 
 * estimated wire load
 Cwire_gate_p gate_p VSS 1.5f
 Cwire_gate_n gate_n VSS 1.5f
+Cwire_pre_p pre_p VSS 2f
+Cwire_pre_n pre_n VSS 2f
 Cwire_int_p int_p VSS 2f
 Cwire_int_n int_n VSS 2f
-Cwire_mux_p mux_p VSS 1f
-Cwire_mux_n mux_n VSS 1f
 Cwire_latch_p latch_p VSS 2f
 Cwire_latch_n latch_n VSS 2f
+Cwire_ptail ptail VSS 1.5f
 Cwire_tail tail VSS 1.5f
 .ends slice

@@ -1,110 +1,109 @@
 # DEVICES
 # Sizes as in cells/slice.sp (w is the total width). The script stops if the two disagree.
 set devices {
-    mode_inv_n     nfet_01v8      0.42  0.15  1
-    mode_inv_p     pfet_01v8      0.84  0.15  1
-    vin_nand_na    nfet_01v8      0.84  0.15  1
-    vin_nand_nb    nfet_01v8      0.84  0.15  1
-    vin_nand_pa    pfet_01v8      0.84  0.15  1
-    vin_nand_pb    pfet_01v8      0.84  0.15  1
-    vin_inv_n      nfet_01v8      0.84  0.15  1
-    vin_inv_p      pfet_01v8      0.84  0.15  1
-    cal_nand_na    nfet_01v8      0.84  0.15  1
-    cal_nand_nb    nfet_01v8      0.84  0.15  1
-    cal_nand_pa    pfet_01v8      0.84  0.15  1
-    cal_nand_pb    pfet_01v8      0.84  0.15  1
-    cal_inv_n      nfet_01v8      0.84  0.15  1
-    cal_inv_p      pfet_01v8      0.84  0.15  1
-    ref_nand_na    nfet_01v8      0.84  0.15  1
-    ref_nand_nb    nfet_01v8      0.84  0.15  1
-    ref_nand_pa    pfet_01v8      0.84  0.15  1
-    ref_nand_pb    pfet_01v8      0.84  0.15  1
-    ref_inv_n      nfet_01v8      0.84  0.15  1
-    ref_inv_p      pfet_01v8      0.84  0.15  1
-    cks_inv_n      nfet_01v8      0.42  0.15  1
-    cks_inv_p      pfet_01v8      1     0.15  1
-    sample_pos_n   nfet_01v8_lvt  1     0.15  1
-    sample_pos_p   pfet_01v8      1     0.15  1
-    sample_neg_n   nfet_01v8_lvt  1     0.15  1
-    sample_neg_p   pfet_01v8      1     0.15  1
-    tg_vin_n       nfet_01v8_lvt  2     0.15  1
-    tg_vin_p       pfet_01v8      4     0.15  1
-    tg_cal_n       nfet_01v8_lvt  2     0.15  1
-    tg_cal_p       pfet_01v8      4     0.15  1
-    tg_ref_n       nfet_01v8_lvt  2     0.15  1
-    tg_ref_p       pfet_01v8      4     0.15  1
-    tg_off_n       nfet_01v8_lvt  2     0.15  1
-    tg_off_p       pfet_01v8      4     0.15  1
-    hold_p         cap_mim_m3_1   3     3     1
-    hold_n         cap_mim_m3_1   3     3     1
-    boost_p        cap_mim_m3_1   1.6   1.6   1
-    boost_n        cap_mim_m3_1   1.6   1.6   1
-    in_p           nfet_01v8_lvt  16    0.15  2
-    in_n           nfet_01v8_lvt  16    0.15  2
-    tail_source    nfet_01v8      16    0.5   1
-    tail_switch    nfet_01v8      8     0.15  1
-    tail_trickle   nfet_01v8      0.42  0.5   1
-    cross_np       nfet_01v8_lvt  1     0.15  1
-    cross_nn       nfet_01v8_lvt  1     0.15  1
-    cross_pp       pfet_01v8      1     0.15  1
-    cross_pn       pfet_01v8      1     0.15  1
-    reset_ip       pfet_01v8      2     0.15  1
-    reset_in       pfet_01v8      2     0.15  1
-    reset_lp       pfet_01v8      1     0.15  1
-    reset_ln       pfet_01v8      1     0.15  1
-    trim_p0_inv_n  nfet_01v8      0.42  0.15  1
-    trim_p0_inv_p  pfet_01v8      0.42  0.15  1
-    trim_p1_inv_n  nfet_01v8      0.42  0.15  1
-    trim_p1_inv_p  pfet_01v8      0.42  0.15  1
-    trim_p2_inv_n  nfet_01v8      0.42  0.15  1
-    trim_p2_inv_p  pfet_01v8      0.42  0.15  1
-    trim_p3_inv_n  nfet_01v8      0.42  0.15  1
-    trim_p3_inv_p  pfet_01v8      0.42  0.15  1
-    trim_n0_inv_n  nfet_01v8      0.42  0.15  1
-    trim_n0_inv_p  pfet_01v8      0.42  0.15  1
-    trim_n1_inv_n  nfet_01v8      0.42  0.15  1
-    trim_n1_inv_p  pfet_01v8      0.42  0.15  1
-    trim_n2_inv_n  nfet_01v8      0.42  0.15  1
-    trim_n2_inv_p  pfet_01v8      0.42  0.15  1
-    trim_n3_inv_n  nfet_01v8      0.42  0.15  1
-    trim_n3_inv_p  pfet_01v8      0.42  0.15  1
-    trim_p0_sw     pfet_01v8      0.42  0.15  1
-    trim_p0_cap    nfet_01v8      0.42  0.25  1
-    trim_p1_sw     pfet_01v8      0.84  0.15  2
-    trim_p1_cap    nfet_01v8      0.84  0.25  2
-    trim_p2_sw     pfet_01v8      1.68  0.15  4
-    trim_p2_cap    nfet_01v8      1.68  0.25  4
-    trim_p3_sw     pfet_01v8      3.36  0.15  8
-    trim_p3_cap    nfet_01v8      3.36  0.25  8
-    trim_n0_sw     pfet_01v8      0.42  0.15  1
-    trim_n0_cap    nfet_01v8      0.42  0.25  1
-    trim_n1_sw     pfet_01v8      0.84  0.15  2
-    trim_n1_cap    nfet_01v8      0.84  0.25  2
-    trim_n2_sw     pfet_01v8      1.68  0.15  4
-    trim_n2_cap    nfet_01v8      1.68  0.25  4
-    trim_n3_sw     pfet_01v8      3.36  0.15  8
-    trim_n3_cap    nfet_01v8      3.36  0.25  8
-    sr_q_na        nfet_01v8      1     0.15  1
-    sr_q_nb        nfet_01v8      1     0.15  1
-    sr_q_pa        pfet_01v8      1     0.15  1
-    sr_q_pb        pfet_01v8      1     0.15  1
-    sr_qb_na       nfet_01v8      1     0.15  1
-    sr_qb_nb       nfet_01v8      1     0.15  1
-    sr_qb_pa       pfet_01v8      1     0.15  1
-    sr_qb_pb       pfet_01v8      1     0.15  1
+    mode_inv_n      nfet_01v8      0.42  0.15  1
+    mode_inv_p      pfet_01v8      0.84  0.15  1
+    vin_nor_na      nfet_01v8      0.42  0.15  1
+    vin_nor_nb      nfet_01v8      0.42  0.15  1
+    vin_nor_pa      pfet_01v8      0.84  0.15  1
+    vin_nor_pb      pfet_01v8      0.84  0.15  1
+    cal_nor_na      nfet_01v8      0.42  0.15  1
+    cal_nor_nb      nfet_01v8      0.42  0.15  1
+    cal_nor_pa      pfet_01v8      0.84  0.15  1
+    cal_nor_pb      pfet_01v8      0.84  0.15  1
+    vin_inv_n       nfet_01v8      0.42  0.15  1
+    vin_inv_p       pfet_01v8      0.84  0.15  1
+    cal_inv_n       nfet_01v8      0.42  0.15  1
+    cal_inv_p       pfet_01v8      0.84  0.15  1
+    tg_vin_n        nfet_01v8_lvt  3     0.15  1
+    tg_vin_p        pfet_01v8_lvt  14    0.35  2
+    tg_cal_n        nfet_01v8_lvt  3     0.15  1
+    tg_cal_p        pfet_01v8_lvt  14    0.35  2
+    tg_ref_n        nfet_01v8_lvt  3     0.15  1
+    tg_ref_p        pfet_01v8_lvt  14    0.35  2
+    tg_off_n        nfet_01v8_lvt  3     0.15  1
+    tg_off_p        pfet_01v8_lvt  14    0.35  2
+    pre_in_p        nfet_01v8_lvt  32    0.5   4
+    pre_in_n        nfet_01v8_lvt  32    0.5   4
+    pre_cas_p       nfet_01v8_lvt  8     0.5   2
+    pre_cas_n       nfet_01v8_lvt  8     0.5   2
+    pre_load_p      res_high_po    1.41  40    1
+    pre_load_n      res_high_po    1.41  40    1
+    pre_tail        nfet_01v8      16    1     1
+    sa_in_p         nfet_01v8_lvt  4     0.2   2
+    sa_in_n         nfet_01v8_lvt  4     0.2   2
+    sa_switch       nfet_01v8      8     0.15  1
+    sa_tail         nfet_01v8      8     0.15  1
+    cross_np        nfet_01v8_lvt  1     0.15  1
+    cross_nn        nfet_01v8_lvt  1     0.15  1
+    cross_pp        pfet_01v8      1     0.15  1
+    cross_pn        pfet_01v8      1     0.15  1
+    reset_ip        pfet_01v8      1     0.15  1
+    reset_in        pfet_01v8      1     0.15  1
+    reset_lp        pfet_01v8      1     0.15  1
+    reset_ln        pfet_01v8      1     0.15  1
+    ballast_p       nfet_01v8      1.26  0.15  1
+    ballast_n       nfet_01v8      1.26  0.15  1
+    trim_p0_inv_n   nfet_01v8      0.42  0.15  1
+    trim_p0_inv_p   pfet_01v8      0.42  0.15  1
+    trim_p1_inv_n   nfet_01v8      0.42  0.15  1
+    trim_p1_inv_p   pfet_01v8      0.42  0.15  1
+    trim_p2_inv_n   nfet_01v8      0.42  0.15  1
+    trim_p2_inv_p   pfet_01v8      0.42  0.15  1
+    trim_p3_inv_n   nfet_01v8      0.42  0.15  1
+    trim_p3_inv_p   pfet_01v8      0.42  0.15  1
+    trim_n0_inv_n   nfet_01v8      0.42  0.15  1
+    trim_n0_inv_p   pfet_01v8      0.42  0.15  1
+    trim_n1_inv_n   nfet_01v8      0.42  0.15  1
+    trim_n1_inv_p   pfet_01v8      0.42  0.15  1
+    trim_n2_inv_n   nfet_01v8      0.42  0.15  1
+    trim_n2_inv_p   pfet_01v8      0.42  0.15  1
+    trim_n3_inv_n   nfet_01v8      0.42  0.15  1
+    trim_n3_inv_p   pfet_01v8      0.42  0.15  1
+    trim_p0_sw      pfet_01v8      0.42  0.15  1
+    trim_p0_swn     nfet_01v8      0.42  0.15  1
+    trim_p0_cap     nfet_01v8      0.42  0.15  1
+    trim_p1_sw      pfet_01v8      0.84  0.15  2
+    trim_p1_swn     nfet_01v8      0.84  0.15  2
+    trim_p1_cap     nfet_01v8      0.84  0.15  2
+    trim_p2_sw      pfet_01v8      1.68  0.15  4
+    trim_p2_swn     nfet_01v8      1.68  0.15  4
+    trim_p2_cap     nfet_01v8      1.68  0.15  4
+    trim_p3_sw      pfet_01v8      3.36  0.15  8
+    trim_p3_swn     nfet_01v8      3.36  0.15  8
+    trim_p3_cap     nfet_01v8      3.36  0.15  8
+    trim_n0_sw      pfet_01v8      0.42  0.15  1
+    trim_n0_swn     nfet_01v8      0.42  0.15  1
+    trim_n0_cap     nfet_01v8      0.42  0.15  1
+    trim_n1_sw      pfet_01v8      0.84  0.15  2
+    trim_n1_swn     nfet_01v8      0.84  0.15  2
+    trim_n1_cap     nfet_01v8      0.84  0.15  2
+    trim_n2_sw      pfet_01v8      1.68  0.15  4
+    trim_n2_swn     nfet_01v8      1.68  0.15  4
+    trim_n2_cap     nfet_01v8      1.68  0.15  4
+    trim_n3_sw      pfet_01v8      3.36  0.15  8
+    trim_n3_swn     nfet_01v8      3.36  0.15  8
+    trim_n3_cap     nfet_01v8      3.36  0.15  8
+    sr_q_na         nfet_01v8      1     0.15  1
+    sr_q_nb         nfet_01v8      1     0.15  1
+    sr_q_pa         pfet_01v8      1     0.15  1
+    sr_q_pb         pfet_01v8      1     0.15  1
+    sr_qb_na        nfet_01v8      1     0.15  1
+    sr_qb_nb        nfet_01v8      1     0.15  1
+    sr_qb_pa        pfet_01v8      1     0.15  1
+    sr_qb_pb        pfet_01v8      1     0.15  1
 }
 
 # PORTS AND MIRROR
-# The column nets run through the slice on metal 3 and abut at the top and bottom edges, CK on
-# the axis. The side ports leave on metal 2.
-set column_ports {VIN VDD CKS CK CAL VSS VBN}
-set left_ports {VTAP TP3 TP2 TP1 TP0}
-set right_ports {Q QB TN3 TN2 TN1 TN0}
+# The column nets run through the slice on metal 3 and abut at the top and bottom edges. VTAP
+# and the trim words leave on metal 2 at the sides; Q and QB are labelled on their metal 2
+# crossing below the StrongARM pair.
+set column_ports {VIN CAL VBN VCAS VDD CK VSS VBS}
+set column_x {-12.7 -11.95 -4.6 -3.0 -1.4 0 3.0 4.6}
 
 # Net pairs drawn as mirror images. The right half is the left one drawn again with x negated
 # and each net replaced by its partner.
-set mirror {gate_p gate_n mux_p mux_n int_p int_n latch_p latch_n Q QB sr_q_x sr_qb_x
-    en_vin en_ref en_vin_b en_ref_b vin_nand_x ref_nand_x VIN VTAP}
+set mirror {gate_p gate_n cas_p cas_n pre_p pre_n int_p int_n latch_p latch_n Q QB sr_q_x sr_qb_x}
 foreach k {0 1 2 3} {lappend mirror trim_p$k trim_n$k trim_p${k}_b trim_n${k}_b TP$k TN$k}
 set partner [dict create]
 foreach {a b} $mirror {
@@ -119,12 +118,15 @@ drc off
 
 # HELPERS
 set mx 1    ;# -1 while the right half is drawn
+set oy 0    ;# lift of the part being drawn, which keeps its own y coordinates
 proc u {v} {return [expr {round($v / 0.005)}]}
 
 proc rect {layer x0 y0 x1 y1} {
-    global mx
+    global mx oy
     set a [expr {$mx * $x0}]
     set b [expr {$mx * $x1}]
+    set y0 [expr {$y0 + $oy}]
+    set y1 [expr {$y1 + $oy}]
     box values [u [expr {min($a, $b)}]] [u [expr {min($y0, $y1)}]] [u [expr {max($a, $b)}]] [u [expr {max($y0, $y1)}]]
     paint $layer
 }
@@ -136,17 +138,27 @@ proc nm {net} {
 }
 
 proc name {net layer x y} {
-    global mx
+    global mx oy
     set x [expr {$mx * $x}]
+    set y [expr {$y + $oy}]
     box values [u [expr {$x - 0.03}]] [u [expr {$y - 0.03}]] [u [expr {$x + 0.03}]] [u [expr {$y + 0.03}]]
     label [nm $net] c $layer
 }
 
 proc rawname {net layer x y} {
-    global mx
+    global mx oy
     set x [expr {$mx * $x}]
+    set y [expr {$y + $oy}]
     box values [u [expr {$x - 0.03}]] [u [expr {$y - 0.03}]] [u [expr {$x + 0.03}]] [u [expr {$y + 0.03}]]
     label $net c $layer
+}
+
+# port label on a box, lifted like the drawing
+proc tag {net side layer x0 y0 x1 y1} {
+    global oy
+    box values [u $x0] [u [expr {$y0 + $oy}]] [u $x1] [u [expr {$y1 + $oy}]]
+    label $net $side $layer
+    port make
 }
 
 proc mcon {x y} {
@@ -180,19 +192,24 @@ proc pcon {x y {dir v}} {
 
 # A strip of fingers sharing one diffusion. Along x (dir x) the fingers span y from t0 to t0+w,
 # along y they span x. Items alternate column, gate, column: a column is its net, or "-" for an
-# uncontacted one between two gates. Returns the centre of each item along the strip.
+# uncontacted one between two gates, with an optional width (net:0.45); a gate may carry its own
+# device layer and length (g:nmos:1). Returns the centre of each item along the strip.
 proc strip {kind dir s0 t0 w l items} {
-    set diff [expr {$kind eq "pmos" ? "pdiff" : "ndiff"}]
     set s $s0
     set centres {}
     set k 0
     foreach item $items {
         if {$k % 2} {
-            set s1 [expr {$s + $l}]
+            lassign [split $item :] - gkind gl
+            if {$gkind eq ""} {set gkind $kind}
+            if {$gl eq ""} {set gl $l}
+            set diff [expr {[string match p* $gkind] ? "pdiff" : "ndiff"}]
+            set s1 [expr {$s + $gl}]
             srect $dir $diff $s $t0 $s1 [expr {$t0 + $w}]
             srect $dir poly $s [expr {$t0 - 0.13}] $s1 [expr {$t0 + $w + 0.13}]
-            srect $dir $kind $s $t0 $s1 [expr {$t0 + $w}]
+            srect $dir $gkind $s $t0 $s1 [expr {$t0 + $w}]
         } else {
+            set diff [expr {[string match p* $kind] ? "pdiff" : "ndiff"}]
             set width 0.29
             regexp {^(.*):([0-9.]+)$} $item -> item width
             set s1 [expr {$s + $width}]
@@ -285,73 +302,392 @@ dict for {name s} $sizes {
 }
 
 
+
 # DRAWING
 load slice
 cellname filepath slice $outdir
 box values 0 0 0 0
+set edge 13.6
 
-# TAIL
-# The switch's drain and the source's source are one uncontacted diffusion, which widens from
-# the switch's 8 um finger to the source's 16 um one.
-set tail_y 0.75
-set ck_y [expr {$tail_y + 0.365}]
-set vbn_y [expr {$tail_y + 1.04}]
-set tail_top [expr {$vbn_y + 0.79}]
-rect ndiff -4 $tail_y 4 [expr {$vbn_y - 0.3}]
-rect ndiff -8 [expr {$vbn_y - 0.3}] 8 $tail_top
-rect ndiffc -3.94 [expr {$tail_y + 0.06}] 3.94 [expr {$tail_y + 0.23}]
-rect locali -4.02 [expr {$tail_y + 0.06}] 4.02 [expr {$tail_y + 0.23}]
-rect poly -4.13 [expr {$ck_y - 0.075}] 4.13 [expr {$ck_y + 0.075}]
-rect nmos -4 [expr {$ck_y - 0.075}] 4 [expr {$ck_y + 0.075}]
-rect poly -8.13 $vbn_y 8.13 [expr {$vbn_y + 0.5}]
-rect nmos -8 $vbn_y 8 [expr {$vbn_y + 0.5}]
-rect ndiffc -7.94 [expr {$tail_top - 0.23}] 7.94 [expr {$tail_top - 0.06}]
-rect locali -8.02 [expr {$tail_top - 0.23}] 8.02 [expr {$tail_top - 0.06}]
-name tail locali -6 [expr {$tail_top - 0.145}]
-name tail_switch ndiff -6 [expr {$vbn_y - 0.1}]
-
-# trickle beside the source, on its gate line
-set tx 8.3
-rect ndiff $tx [expr {$vbn_y - 0.29}] [expr {$tx + 0.42}] $tail_top
-rect nmos $tx $vbn_y [expr {$tx + 0.42}] [expr {$vbn_y + 0.5}]
-rect poly 8.13 $vbn_y [expr {$tx + 0.55}] [expr {$vbn_y + 0.5}]
-foreach y [list [expr {$vbn_y - 0.145}] [expr {$tail_top - 0.145}]] {
-    rect ndiffc [expr {$tx + 0.06}] [expr {$y - 0.085}] [expr {$tx + 0.36}] [expr {$y + 0.085}]
-    rect locali [expr {$tx - 0.02}] [expr {$y - 0.085}] [expr {$tx + 0.44}] [expr {$y + 0.085}]
+# gate contact at the end of a finger along x: poly out to a pad at x, li pad
+proc gate_end {x y l {from 4.0}} {
+    set sign [expr {$x < 0 ? -1 : 1}]
+    set h [expr {max($l, 0.27) / 2.0}]
+    rect poly [expr {$sign * ($from + 0.1)}] [expr {$y - $l / 2.0}] $x [expr {$y + $l / 2.0}]
+    pcon $x $y h
 }
-rect locali 8.02 [expr {$tail_top - 0.23}] [expr {$tx + 0.1}] [expr {$tail_top - 0.06}]
 
-# PAIR
-# Common centroid along y, A B B A, the fingers 8 um long across the axis. Each strip shares its
-# tail between the two halves; a dummy poly line faces every drain, so that all four drains see
-# the same neighbours.
-set pair_y [expr {$tail_top + 0.6}]
-set s1 [strip nmoslvt y $pair_y -4 8 0.15 {int_p gate_p tail gate_n int_n}]
-set strip2_y [expr {$pair_y + 1.77}]
-set s2 [strip nmoslvt y $strip2_y -4 8 0.15 {int_n gate_n tail gate_p int_p}]
-set pair_top [expr {$strip2_y + 1.17}]
-set ia [list [lindex $s1 0] [lindex $s2 4]]
-set ib [list [lindex $s1 4] [lindex $s2 0]]
-set ga [list [lindex $s1 1] [lindex $s2 3]]
-set gb [list [lindex $s1 3] [lindex $s2 1]]
-set tails [list [expr {$tail_top - 0.145}] [lindex $s1 2] [lindex $s2 2]]
-set tail_m1_top $pair_top
+# BOTTOM RAIL
+tap p [expr {-$edge + 0.1}] 0.05 [expr {$edge - 0.1}] 0.46
+rect m1 [expr {-$edge + 0.1}] 0.1 [expr {$edge - 0.1}] 0.41
+for {set x -13} {$x <= 13.01} {set x [expr {$x + 1}]} {
+    rect viali [expr {$x - 0.085}] 0.17 [expr {$x + 0.085}] 0.34
+}
+name VSS m1 -6 0.255
 
-# LATCH
-# The nfets sit on the pair's axis, each under its pfet on one gate line; the two resets share
-# the VDD column on the axis.
-set latch_y [expr {$pair_top + 0.6}]
+# PREAMPLIFIER CORE
+# One diffusion, fingers 8 um long across the axis: the tail source's two fingers at the ends,
+# a dummy inside each, and the pair as A B B A with two fingers a letter. The pair's gates are
+# taken at the left end for gate_p and at the right end for gate_n.
+set core [strip nmoslvt y 0.9 -4 8 0.5 {VSS T:nmos:1 ptail:0.45 D ptail A cas_p A ptail B cas_n B ptail
+    B cas_n B ptail A cas_p A ptail D ptail:0.45 T:nmos:1 VSS}]
+proc at {k} {global core; return [lindex $core $k]}
+set pair_a {5 7 17 19}
+set pair_b {9 11 13 15}
+foreach k $pair_a {gate_end -4.6 [at $k] 0.5}
+foreach k $pair_b {gate_end 4.6 [at $k] 0.5}
+foreach x {-4.6 4.6} net {gate_p gate_n} {
+    rect locali [expr {$x - 0.085}] [at 5] [expr {$x + 0.085}] [at 19]
+    name $net locali $x [at 12]
+}
+foreach k {1 23} {foreach x {-4.6 4.6} {gate_end $x [at $k] 1}}
+# dummies tied to the tail node beside them, so that they drop out as shorted devices
+foreach k {3 21} end {2 22} {
+    foreach x {-4.6 4.6} {
+        set side [expr {$x < 0 ? -1 : 1}]
+        gate_end $x [at $k] 0.5
+        rect locali [expr {$x - 0.085}] [expr {min([at $k], [at $end]) - 0.085}] [expr {$x + 0.085}] [expr {max([at $k], [at $end]) + 0.085}]
+        rect locali $x [expr {[at $end] - 0.085}] [expr {$side * 3.9}] [expr {[at $end] + 0.085}]
+    }
+}
+foreach k {2 4 8 12 16 20 22} {mcon 0 [at $k]}
+rect m1 -0.115 [at 2] 0.115 [at 22]
+name ptail m1 0 [at 12]
+foreach x {-3 3} {rect locali [expr {$x - 0.085}] 0.1 [expr {$x + 0.085}] [at 0]}
+foreach x {-2 2} {
+    mcon $x [at 24]
+    rect m1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] [at 24]
+}
+
+# tail gates to VBN
+stack -4.6 [at 1] 0.35
+stack -4.6 [at 23] -0.35
+stack 4.6 [at 1] 0.35 2
+stack 4.6 [at 23] -0.35 2
+foreach y [list [expr {[at 1] + 0.35}] [expr {[at 23] - 0.35}]] {
+    rect m2 -4.6 [expr {$y - 0.14}] 4.6 [expr {$y + 0.14}]
+}
+
+# CASCODES
+# One diffusion a side, mirrored: sources at the ends, the drain between the two fingers. The
+# pair's cas_n drains are collected on the left, so that pre_p leaves on the left as the loads
+# and the StrongARM expect.
+set cas_y [expr {[lindex $core end] + 0.145 + 0.36}]
+foreach mx {1 -1} {
+    set cc [strip nmoslvt y $cas_y -4.3 4 0.5 {cas_n B pre_p B cas_n}]
+    foreach k {1 3} {gate_end -4.9 [lindex $cc $k] 0.5 4.3}
+    rect locali -4.985 [lindex $cc 1] -4.815 [lindex $cc 3]
+    stack -4.9 [lindex $cc 1] 0.35 2
+    foreach k {0 4} {mcon -3.6 [lindex $cc $k]}
+    mcon -1.1 [lindex $cc 2]
+}
+set mx 1
+set vcas_y [expr {[lindex $cc 1] + 0.35}]
+rect m2 -5.04 [expr {$vcas_y - 0.14}] 5.04 [expr {$vcas_y + 0.14}]
+via2 -3.0 $vcas_y
+
+# cascode sources to the pair's drains
+foreach k {10 14} {mcon -3.6 [at $k]}
+foreach k {6 18} {mcon 3.6 [at $k]}
+rect m1 -3.715 [at 10] -3.485 [lindex $cc 4]
+rect m1 3.485 [at 6] 3.715 [lindex $cc 4]
+name cas_n m1 -3.6 [at 12]
+name cas_p m1 3.6 [at 12]
+
+# MODE LOGIC
+# Above the left mux gates, pfets in the mux well and nfets above them, inputs joined on metal 2
+# above the row. The four enables drop on metal 1 to the mux gate contacts.
+set mp_y 6.75
+set mpad_y 8.05
+set mn_y 8.5
+
+proc mode_pad {x g side} {
+    global mpad_y
+    if {$side < 0} {
+        rect poly [expr {$x - 0.135}] [expr {$mpad_y - 0.165}] [expr {$g + 0.075}] [expr {$mpad_y + 0.165}]
+    } else {
+        rect poly [expr {$g - 0.075}] [expr {$mpad_y - 0.165}] [expr {$x + 0.135}] [expr {$mpad_y + 0.165}]
+    }
+    pcon $x $mpad_y
+}
+
+# inverter, output on the left when flipped
+proc mode_inv {x0 in out {flip 0}} {
+    global mp_y mpad_y mn_y
+    if {$flip} {
+        strip pmos x $x0 $mp_y 0.84 0.15 [list $out $in VDD]
+        strip nmos x $x0 $mn_y 0.42 0.15 [list $out $in VSS]
+        mode_pad [expr {$x0 + 0.585}] [expr {$x0 + 0.365}] 1
+        set xo 0.145
+        set xs 0.585
+    } else {
+        strip pmos x $x0 $mp_y 0.84 0.15 [list VDD $in $out]
+        strip nmos x $x0 $mn_y 0.42 0.15 [list VSS $in $out]
+        mode_pad [expr {$x0 + 0.165}] [expr {$x0 + 0.365}] -1
+        set xo 0.585
+        set xs 0.145
+    }
+    rect poly [expr {$x0 + 0.29}] [expr {$mp_y + 0.84}] [expr {$x0 + 0.44}] $mn_y
+    rect locali [expr {$x0 + $xo - 0.085}] [expr {$mp_y + 0.74}] [expr {$x0 + $xo + 0.085}] [expr {$mn_y + 0.1}]
+    rect locali [expr {$x0 + $xs - 0.085}] 6.2 [expr {$x0 + $xs + 0.085}] $mp_y
+    rect locali [expr {$x0 + $xs - 0.085}] [expr {$mn_y + 0.42}] [expr {$x0 + $xs + 0.085}] 9.4
+    rawname $out locali [expr {$x0 + $xo}] $mpad_y
+}
+
+proc mode_nor {x0 a b out mid} {
+    global mp_y mpad_y mn_y
+    strip pmos x $x0 $mp_y 0.84 0.15 [list VDD $a -:0.29 $b $out]
+    strip nmos x $x0 $mn_y 0.42 0.15 [list VSS $a $out $b VSS]
+    rect poly [expr {$x0 + 0.29}] [expr {$mp_y + 0.84}] [expr {$x0 + 0.44}] $mn_y
+    rect poly [expr {$x0 + 0.73}] [expr {$mp_y + 0.84}] [expr {$x0 + 0.88}] $mn_y
+    mode_pad [expr {$x0 + 0.165}] [expr {$x0 + 0.365}] -1
+    mode_pad [expr {$x0 + 1.005}] [expr {$x0 + 0.805}] 1
+    rect locali [expr {$x0 + 0.06}] 6.2 [expr {$x0 + 0.23}] $mp_y
+    foreach x {0.145 1.025} {rect locali [expr {$x0 + $x - 0.085}] [expr {$mn_y + 0.42}] [expr {$x0 + $x + 0.085}] 9.4}
+    # output from the nfet middle to the pfet end on metal 1, between the two pads
+    mcon [expr {$x0 + 0.585}] [expr {$mn_y + 0.21}]
+    mcon [expr {$x0 + 1.025}] 7.2
+    rect m1 [expr {$x0 + 0.47}] 7.085 [expr {$x0 + 1.14}] 7.315
+    rect m1 [expr {$x0 + 0.47}] 7.085 [expr {$x0 + 0.7}] [expr {$mn_y + 0.21}]
+    rawname $mid pdiff [expr {$x0 + 0.585}] [expr {$mp_y + 0.4}]
+    rawname $out locali [expr {$x0 + 0.585}] [expr {$mn_y + 0.21}]
+}
+
+rect locali -12.895 6.0 -12.2 6.3
+rect nwell -13.575 6.5 -7.56 7.77
+tap p -13.5 9.25 -6.9 9.66
+mode_inv -13.395 en_vin en_vin_b 1
+mode_inv -12.395 en_cal en_cal_b
+mode_nor -11.35 CAL en_cal en_vin vin_nor_x
+mode_nor -9.91 cal_b en_vin en_cal cal_nor_x
+mode_inv -8.47 CAL cal_b
+
+# enables down to the mux gates: output, jog, lane, gate contact
+foreach out {-13.25 -11.81 -10.325 -8.885} lane {-13.25 -12.65 -10.55 -9.95} bottom {4.495 5.135 1.805 1.365} \
+    from {6.9 6.9 7.2 7.2} jog {6.55 6.55 6.55 7.0} {
+    if {$from < 7} {mcon $out $from}
+    rect m1 [expr {$out - 0.115}] $jog [expr {$out + 0.115}] $from
+    rect m1 [expr {min($out, $lane) - 0.115}] [expr {$jog - 0.115}] [expr {max($out, $lane) + 0.115}] [expr {$jog + 0.115}]
+    rect m1 [expr {$lane - 0.115}] $bottom [expr {$lane + 0.115}] $jog
+    mcon $lane $bottom
+}
+
+# inputs and outputs joined on metal 2 tracks above the row; outputs leave from the nfet drains
+set outputs {-10.765 -9.325 -7.885}
+foreach {net y pins} {
+    CAL 10.1 {-11.185 -8.305}
+    cal_b 10.55 {-9.745 -7.885}
+    en_vin 11.0 {-12.81 -10.765 -8.905}
+    en_cal 11.45 {-12.23 -10.345 -9.325}
+} {
+    set xs $pins
+    if {$net eq "CAL"} {lappend xs -11.95}
+    rect m2 [expr {[lmin $xs] - 0.13}] [expr {$y - 0.14}] [expr {[lmax $xs] + 0.13}] [expr {$y + 0.14}]
+    foreach x $pins {
+        set from [expr {$x in $outputs ? $mn_y + 0.21 : $mpad_y}]
+        if {$x ni {-10.765 -9.325}} {mcon $x $from}
+        rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+        via1 $x $y
+    }
+}
+via2 -11.95 10.1
+
+# VSS of the row, up the outer edge to the upper half's tap row
+mcon -13.35 9.455
+
+# LOADS
+# Six bars of 20 um across the slice, dummies outside, the two loads A B A B, two bars a load. The
+# pre_n load is the pre_p load turned about the block's centre, so both see the same wiring.
+set load_y [expr {[lindex $cc 4] + 0.145 + 0.42 + 5.63}]
+set pitch 1.89
+set params [sky130::sky130_fd_pr__res_high_po_1p41_defaults]
+dict set params l 20
+dict set params nx 6
+dict set params guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 loads {*}$params
+select cell loads
+rotate 90
+select cell loads
+lassign [box values] bx0 by0 bx1 by1
+move to [expr {-($bx1 - $bx0) / 2}] [expr {[u $load_y] - ($by1 - $by0) / 2}]
+select clear
+set bars {}
+foreach k {0 1 2 3 4 5} {lappend bars [expr {$load_y + ($k - 2.5) * $pitch}]}
+proc bar {k} {global bars; return [lindex $bars $k]}
+
+# dummies and the supply ends, metal 2 down each side
+foreach x {-11.6 11.6} heads {{0 1 5} {0 4 5}} {
+    foreach k $heads {via1 $x [bar $k]}
+    rect m2 [expr {$x - 0.14}] [bar 0] [expr {$x + 0.14}] [bar 5]
+}
+# the pre_p load (bars 1 and 3) joined at the right, the pre_n load (2 and 4) at the left
+foreach x {10.6 -10.6} ks {{1 3} {2 4}} {
+    foreach k $ks {via1 $x [bar $k]}
+    rect m2 [expr {$x - 0.14}] [bar [lindex $ks 0]] [expr {$x + 0.14}] [bar [lindex $ks 1]]
+}
+# outputs along their own bars to the lines in the middle
+rect m1 -10.1 [expr {[bar 3] - 0.115}] -0.985 [expr {[bar 3] + 0.115}]
+rect m1 0.985 [expr {[bar 2] - 0.115}] 10.1 [expr {[bar 2] + 0.115}]
+name pre_p m1 -1.1 [bar 3]
+name pre_n m1 1.1 [bar 2]
+
+# MUX
+# Drawn for the left half and mirrored. On the right the calibration gate is the always-on tap
+# gate and the VIN gate the one that never turns on; their gates go to the supplies.
+proc sn {net} {
+    global mx
+    if {$mx < 0} {
+        switch -- $net {
+            en_cal {return VDD}
+            en_vin {return VSS}
+            en_cal_b {return VSS}
+            en_vin_b {return VDD}
+        }
+    }
+    return [nm $net]
+}
+foreach mx {1 -1} {
+    set ns [strip nmoslvt y 1.0 -9.5 3 0.15 {VTAP cal gate_p vin VIN}]
+    gate_end -9.95 [lindex $ns 1] 0.15 9.5
+    gate_end -10.55 [lindex $ns 3] 0.15 9.5
+    set ps [strip pmoslvt y 2.75 -12.2 7 0.35 {VTAP cal gate_p vin VIN vin gate_p cal VTAP}]
+    foreach k {1 7} {gate_end -12.65 [lindex $ps $k] 0.35 12.2}
+    foreach k {3 5} {gate_end -13.25 [lindex $ps $k] 0.35 12.2}
+    rect locali -12.735 [lindex $ps 1] -12.565 [lindex $ps 7]
+    rect locali -13.335 [lindex $ps 3] -13.165 [lindex $ps 5]
+    name [sn en_cal_b] locali -12.65 [lindex $ps 1]
+    name [sn en_vin_b] locali -13.25 [lindex $ps 3]
+    name [sn en_cal] locali -9.95 [lindex $ns 1]
+    name [sn en_vin] locali -10.55 [lindex $ns 3]
+    rect nwell -12.6 2.55 -4.9 6.6
+    tap n -12.4 5.95 -6.5 6.36
+    foreach x {-7.66 -7.3} {mcon $x 6.155}
+    rect m1 -7.8 6.01 -7.18 6.3
+
+    # VTAP, VIN and gate_p columns
+    foreach y [list [lindex $ns 0] [lindex $ps 0] [lindex $ps 8]] {mcon -8.2 $y}
+    rect m1 -8.315 [lindex $ns 0] -8.085 [lindex $ps 8]
+    foreach y [list [lindex $ns 4] [lindex $ps 4]] {mcon -7.5 $y}
+    rect m1 -7.615 [lindex $ns 4] -7.385 [lindex $ps 4]
+    foreach y [list [lindex $ns 2] [lindex $ps 2] [lindex $ps 6]] {mcon -6.8 $y}
+    rect m1 -6.915 [lindex $ns 2] -6.685 [at 12]
+    rect m1 -6.915 [expr {[at 12] - 0.115}] -4.6 [expr {[at 12] + 0.115}]
+    mcon -4.6 [at 12]
+    via1 -8.2 4.5
+    # the right-hand VIN gate is the off gate on gate_n, which goes to VTAP
+    if {$mx > 0} {
+        via1 -7.5 3.0
+    } else {
+        rect m1 -7.615 [lindex $ps 4] -7.385 4.5
+        via1 -7.5 4.5
+    }
+    via1 -7.3 6.155
+}
+set mx 1
+rect m2 -13.6 4.36 8.33 4.64
+rect m2 -12.9 2.86 -7.37 3.14
+via2 -12.7 3.0
+rect m2 -7.43 6.015 13.39 6.295
+
+# right gates to the supplies
+foreach x {9.95 13.25} y0 {1.365 3.855} {
+    rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] 6.155
+    mcon $x $y0
+    via1 $x 6.155
+}
+foreach x {10.55 12.65} y0 {1.805 3.215} {
+    rect m1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] $y0
+    mcon $x $y0
+}
+box values [u -13.6] [u 4.36] [u -13.3] [u 4.64]
+label VTAP w m2
+port make
+
+# SUPPLY LINKS
+# VSS rail and mux well ties to their columns, the loads' VDD ends joined above the loads
+via1 2.55 0.255
+rect m2 2.42 0.095 3.14 0.415
+via2 3.0 0.255
+via2 -1.4 6.155
+set vdd_link [expr {[bar 5] + 0.445}]
+foreach x {-11.6 11.6} {rect m2 [expr {$x - 0.14}] [bar 5] [expr {$x + 0.14}] [expr {$vdd_link + 0.14}]}
+rect m2 -11.74 [expr {$vdd_link - 0.14}] 11.74 [expr {$vdd_link + 0.14}]
+via2 -1.4 $vdd_link
+
+# outputs of the loads, from the cascode drains up to the StrongARM pair, clear of its tail straps
+foreach mx {1 -1} {
+    rect m1 -1.215 [lindex $cc 2] -0.985 [bar 5]
+    rect m1 -1.215 [bar 5] -0.985 [expr {[bar 5] + 0.86}]
+    rect m1 -1.715 [expr {[bar 5] + 0.63}] -0.985 [expr {[bar 5] + 0.86}]
+}
+set mx 1
+
+# UPPER HALF
+# Drawn in its own coordinates, which put the substrate tie just clear of the loads, and lifted
+# with them.
+set oy [expr {$load_y - 19.13}]
+
+# STRONGARM TAIL
+# Source and switch, one 8 um finger each across the axis, the switch next to the tail node, in
+# one diffusion that butts the substrate tie. The tie is the VSS rail of the upper half.
+foreach {x0 x1} {-13.5 -4.4 -4 4 4.4 13.5} {tap p $x0 25.05 $x1 25.46}
+rect locali -4.6 25.09 4.6 25.42
+set sa [strip nmos y 25.46 -4 8 0.15 {VSS:0.3 VBS ts CK tail}]
+set sa_top [expr {25.46 + 0.3 + 2 * 0.15 + 2 * 0.29}]
+rect locali -4.02 25.35 4.02 [lindex $sa 0]
+stack 3.0 25.25 0.35
+gate_end -4.6 [lindex $sa 3] 0.15
+stack -4.6 [lindex $sa 3] -0.35 2
+set ck_y [expr {[lindex $sa 3] - 0.35}]
+# carried on past the axis, so that it crosses pre_n as it crosses pre_p
+rect m2 -4.74 [expr {$ck_y - 0.14}] 2.3 [expr {$ck_y + 0.14}]
+via2 0 $ck_y
+gate_end 4.6 [lindex $sa 1] 0.15
+stack 4.6 [lindex $sa 1] -0.35
+name tail_switch locali 2.6 [lindex $sa 2]
+name tail locali 2 [lindex $sa 4]
+
+# STRONGARM PAIR
+# Fingers 2 um along the axis, A A B B about the middle tail column; gates taken below, tails
+# joined above the gates and down to the source on metal 1.
+set bar_y [expr {$sa_top + 0.28}]
+set pair_y [expr {$bar_y + 0.3}]
+set pair_top [expr {$pair_y + 2}]
+strip nmoslvt x -1.125 $pair_y 2 0.2 {tail A int_p A tail B int_n B tail}
+foreach mx {1 -1} {
+    rect poly -1.765 [expr {$bar_y - 0.075}] -0.17 [expr {$pair_y - 0.12}]
+    pcon -1.6 $bar_y h
+    mcon -1.6 $bar_y
+    rect m1 -1.715 24.485 -1.485 $bar_y
+    # drains joined above the pair and up to the latch source
+    rect locali -0.575 $pair_top -0.405 [expr {$pair_top + 0.37}]
+    rect locali -0.965 [expr {$pair_top + 0.2}] -0.405 [expr {$pair_top + 0.37}]
+    rect locali -0.965 [expr {$pair_top + 0.2}] -0.795 [expr {$pair_top + 1.0}]
+    name int_p locali -0.49 [expr {$pair_y + 1}]
+}
+set mx 1
+set tail_y [expr {$pair_y + 0.4}]
+foreach x {-0.98 0 0.98} {mcon $x $tail_y}
+rect m1 -1.095 [expr {$tail_y - 0.115}] 1.095 [expr {$tail_y + 0.115}]
+foreach x {-0.98 0 0.98} {
+    mcon $x [lindex $sa 4]
+    rect m1 [expr {$x - 0.115}] [lindex $sa 4] [expr {$x + 0.115}] $tail_y
+}
+
+# LATCH AND RESETS
+# The nfets sit on the pair's axis, each under its pfet on one gate line; the two latch resets
+# share the VDD column on the axis.
+set latch_y [expr {$pair_top + 0.9}]
 set platch_y [expr {$latch_y + 1.85}]
 set gap_y [expr {$latch_y + 1.425}]
-set lp [strip pmos x -1.025 $platch_y 1 0.15 {VDD latch_n latch_p CK VDD CK latch_n latch_p VDD}]
+strip pmos x -1.025 $platch_y 1 0.15 {VDD latch_n latch_p CK VDD CK latch_n latch_p VDD}
 rect poly -0.295 [expr {$platch_y + 1.13}] 0.295 [expr {$platch_y + 1.28}]
 pcon 0 [expr {$platch_y + 1.35}] h
 foreach x {-0.88 0 0.88} {mcon $x [expr {$platch_y + 0.5}]}
 rect m1 -1.73 [expr {$platch_y + 0.385}] 1.73 [expr {$platch_y + 0.615}]
 name VDD m1 -1.2 [expr {$platch_y + 0.5}]
-set ri [strip pmos x -2.2 $platch_y 2 0.15 {int_p CK VDD}]
 foreach mx {1 -1} {
-    set ln [strip nmoslvt x -1.025 $latch_y 1 0.15 [list [nm int_p] [nm latch_n] [nm latch_p]]]
+    strip nmoslvt x -1.025 $latch_y 1 0.15 [list [nm int_p] [nm latch_n] [nm latch_p]]
     rect poly -0.735 [expr {$latch_y + 1.13}] -0.585 [expr {$platch_y - 0.13}]
     rect poly -1.095 [expr {$gap_y - 0.165}] -0.585 [expr {$gap_y + 0.165}]
     pcon -0.96 $gap_y
@@ -363,218 +699,42 @@ foreach mx {1 -1} {
     rect m1 0.845 [expr {min($y, $gap_y) - 0.115}] 1.075 [expr {max($y, $gap_y) + 0.115}]
     mcon 0.96 $gap_y
 
-    # pair gates and drains
-    set gys [expr {$mx > 0 ? $ga : $gb}]
-    foreach y $gys {
-        rect poly -4.6 [expr {$y - 0.075}] -4 [expr {$y + 0.075}]
-        pcon -4.5 $y
-    }
-    rect locali -4.585 [expr {[lmin $gys] - 0.165}] -4.415 [expr {[lmax $gys] + 0.165}]
-    name gate_p locali -4.5 [lmin $gys]
-    foreach y [expr {$mx > 0 ? $ia : $ib}] {mcon -3.7 $y}
-    set int_y [expr {$latch_y + 0.25}]
-    rect m1 -3.815 $pair_y -3.585 [expr {$int_y + 0.115}]
-    mcon -0.88 $int_y
-    rect m1 -3.815 [expr {$int_y - 0.115}] -0.88 [expr {$int_y + 0.115}]
-    name int_p m1 -3.7 $pair_y
-
-    # reset of the integrating node
-    strip pmos x -2.2 $platch_y 2 0.15 [list [nm int_p] CK VDD]
-    mcon -2.055 [expr {$platch_y + 0.3}]
-    rect m1 -2.17 [expr {$int_y - 0.115}] -1.94 [expr {$platch_y + 0.3}]
-    rect poly -1.91 [expr {$platch_y + 2}] -1.76 [expr {$platch_y + 2.4}]
-    pcon -1.835 [expr {$platch_y + 2.4}]
-    stack -1.835 [expr {$platch_y + 2.4}] -0.6 2
+    # reset of the integrating node, which also takes the ballast from above
+    strip pmos x -2.2 $platch_y 1 0.15 [list [nm int_p] CK VDD]
+    set ballast_y [expr {$platch_y + 0.5}]
+    mcon -2.055 $ballast_y
+    rect m1 -2.17 30.6 -1.94 $ballast_y
+    rect poly -1.91 [expr {$platch_y + 1.13}] -1.76 [expr {$platch_y + 1.45}]
+    pcon -1.835 [expr {$platch_y + 1.45}]
+    stack -1.835 [expr {$platch_y + 1.45}] 0.35 2
     mcon -1.615 [expr {$platch_y + 0.5}]
 
-    # tail switch gate
-    rect poly -4.635 [expr {$ck_y - 0.075}] -4 [expr {$ck_y + 0.075}]
-    pcon -4.5 $ck_y
-    stack -4.5 $ck_y -0.3 2
+    # int_p from the switch rows, and the latch output out to its SR gate
+    mcon -0.88 30.6
+    set exit_y [expr {$latch_y + 0.7}]
+    mcon -0.44 [expr {$latch_y + 0.3}]
+    rect m1 -0.555 [expr {$latch_y + 0.3}] -0.325 $exit_y
+    via1 -0.44 $exit_y
 }
 set mx 1
 rect m2 -1.965 [expr {$platch_y + 1.66}] 1.965 [expr {$platch_y + 1.94}]
-rect m2 -4.63 [expr {$ck_y - 0.44}] 4.63 [expr {$ck_y - 0.16}]
 mcon 0 [expr {$platch_y + 1.35}]
-rect m1 -0.115 [expr {$platch_y + 1.35}] 0.565 [expr {$platch_y + 1.96}]
-via1 0.45 [expr {$platch_y + 1.8}]
-rect m1 0.335 [expr {$platch_y + 1.35}] 0.565 [expr {$platch_y + 1.8}]
-foreach y [list [expr {$ck_y - 0.3}] [expr {$platch_y + 1.8}]] {via2 0 $y}
-foreach y $tails {mcon 0 $y}
-rect m1 -0.115 [expr {$tail_top - 0.29}] 0.115 $tail_m1_top
+rect m1 -0.565 [expr {$platch_y + 1.35}] 0.565 [expr {$platch_y + 1.96}]
+foreach x {-0.45 0.45} {via1 $x [expr {$platch_y + 1.8}]}
+via2 0 [expr {$platch_y + 1.8}]
+via1 -1.0 [expr {$platch_y + 0.5}]
+rect m2 -1.54 [expr {$platch_y + 0.34}] -0.87 [expr {$platch_y + 0.66}]
+via2 -1.4 [expr {$platch_y + 0.5}]
 rect nwell -2.4 [expr {$platch_y - 0.18}] 2.4 [expr {$platch_y + 2.18}]
+set top [expr {$platch_y + 2.3 + $oy}]
 
-# VBN
-rect poly -8.535 $vbn_y -8 [expr {$vbn_y + 0.5}]
-pcon -8.4 [expr {$vbn_y + 0.25}]
-mcon -8.4 [expr {$vbn_y + 0.25}]
-rect m1 -8.515 0.72 -8.285 [expr {$vbn_y + 0.25}]
-via1 -8.4 0.72
-rect m2 -11.24 0.58 -8.27 0.86
-via2 -11.1 0.72
-
-
-# SIDES
-# Drawn for the left half and mirrored. On the right the VIN gate is the second VTAP gate and
-# the calibration gate is the off gate, tied to its supply.
-proc sn {net} {
-    global mx
-    if {$mx < 0} {
-        switch -- $net {
-            VIN {return VTAP}
-            en_cal {return VSS}
-            en_cal_b {return VDD}
-        }
-    }
-    return [nm $net]
-}
-set bus_en_cal -13.3
-set bus_vtap -12.6
-set bus_vin -11.85
-set bus_en_vin -10.3
-set bus_en_cal_b -8.25
-set bus_en_vin_b -7.55
-set cap_y 2.88
-set sw_y 4.1
-set tgp_y 5.2
-foreach mx {1 -1} {
-    # mode gates and sampling nfet
-    strip nmoslvt y 0.75 -12.6 2 0.15 [list VTAP en_cal mux_p en_vin VIN]
-    rect poly -13.435 1.04 -12.6 1.19
-    pcon -13.3 1.115
-    rect locali -12.8 0.81 -12.6 0.98
-    rect poly -10.6 1.48 -10.165 1.63
-    rect poly -10.435 1.48 -10.165 2.215
-    pcon -10.3 2.05
-    strip nmoslvt x -9.95 0.8 1 0.15 [list mux_p CKS gate_p]
-    rect poly -9.66 1.8 -9.51 2.16
-    pcon -9.585 2.16
-    mcon -11.0 1.335
-    mcon -9.805 1.3
-    rect m1 -11.115 1.22 -9.69 1.45
-    name mux_p m1 -10.5 1.335
-    rect m1 -10.05 1.22 -9.69 1.81
-    via1 -9.805 1.65
-    rect m2 -9.935 1.49 -9.36 1.81
-    via2 -9.5 1.65
-    rect m3 -9.65 1.65 -9.35 6.5
-    stack -9.5 [expr {$tgp_y + 0.6}] 0.35
-    mcon -9.365 1.0
-    rect m1 -9.48 0.885 -8.835 1.115
-    rect m1 -9.065 0.885 -8.835 2.62
-    via1 -8.95 2.62
-    rect m2 -9.08 2.46 -8.82 3.74
-    rect m2 -9.08 3.46 -4.77 3.74
-    via1 -4.9 3.6
-    mcon -4.5 3.65
-    rect m1 -5.03 3.535 -4.385 3.765
-    rect locali -4.585 3.515 -4.415 3.9
-    name gate_p m2 -7 3.6
-    mcon -9.585 2.16
-    rect m1 -10.03 2.0 -9.47 2.32
-    via1 -9.9 2.16
-
-    # trim capacitors, a dummy at the outer end, then bits 0 to 3 inwards
-    set items {VSS}
-    foreach bit {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3} {lappend items [nm trim_p$bit] VSS}
-    set cap [strip nmos x -13.46 $cap_y 0.42 0.25 $items]
-    foreach k [lsearch -all $items VSS] {
-        if {$k % 2} continue
-        mcon [lindex $cap $k] [expr {$cap_y + 0.21}]
-    }
-    rect m1 -13.43 [expr {$cap_y + 0.095}] -5.1 [expr {$cap_y + 0.325}]
-    rect m1 -6.41 0.1 -6.18 [expr {$cap_y + 0.325}]
-    set gates {}
-    for {set k 1} {$k < [llength $items]} {incr k 2} {lappend gates [lindex $cap $k]}
-    foreach bit {0 1 2 3} first {0 1 3 7} last {0 2 6 14} {
-        rect poly [expr {[lindex $gates $first] - 0.125}] 3.43 [expr {[lindex $gates $last] + 0.125}] 3.58
-    }
-
-    # trim switches: int_p between every two, bit 3 next to the pair
-    set items {}
-    set cols {t0 P t1 P t2 P t2 P t3 P t3 P t3 P t3 P}
-    set gbits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3}
-    foreach c $cols g [concat $gbits {{}}] {
-        lappend items [expr {$c eq "P" ? [nm int_p] : [nm trim_p[string index $c 1]]}]
-        if {$g ne ""} {lappend items [nm trim_p${g}_b]}
-    }
-    set sw [strip pmos x -12.51 $sw_y 0.42 0.15 $items]
-    set ps {}
-    foreach k [lsearch -all $cols P] {
-        set x [lindex $sw [expr {2 * $k}]]
-        lappend ps $x
-        mcon $x [expr {$sw_y + 0.21}]
-    }
-    rect m1 [lindex $ps 0] [expr {$sw_y + 0.095}] -3.7 [expr {$sw_y + 0.325}]
-    name int_p m1 -9 [expr {$sw_y + 0.21}]
-    foreach bit {0 1 2 3} pad {-13.045 -11.93 -10.3 -7.3} sw_pad {-13.1 -11.3 -10.165 -9.0} {
-        set xs {}
-        foreach k [lsearch -all $cols t$bit] {
-            set x [lindex $sw [expr {2 * $k}]]
-            lappend xs $x
-            rect locali [expr {$x - 0.085}] 3.6 [expr {$x + 0.085}] [expr {$sw_y + 0.02}]
-        }
-        pcon $pad 3.6 h
-        rect locali [expr {min($pad, [lmin $xs]) - 0.085}] 3.515 [expr {max($pad, [lmax $xs]) + 0.085}] 3.685
-        name trim_p$bit locali [lmin $xs] 3.6
-        set gx {}
-        foreach k [lsearch -all $gbits $bit] {lappend gx [lindex $sw [expr {2 * $k + 1}]]}
-        rect poly [expr {min([lmin $gx] - 0.075, $sw_pad)}] [expr {$sw_y + 0.55}] [expr {max([lmax $gx] + 0.075, $sw_pad)}] [expr {$sw_y + 0.7}]
-        foreach x $gx {rect poly [expr {$x - 0.075}] [expr {$sw_y + 0.5}] [expr {$x + 0.075}] [expr {$sw_y + 0.7}]}
-        rect poly [expr {$sw_pad - 0.165}] [expr {$sw_y + 0.55}] [expr {$sw_pad + 0.165}] [expr {$sw_y + 0.7}]
-        pcon $sw_pad [expr {$sw_y + 0.75}] h
-        stack $sw_pad [expr {$sw_y + 0.75}] 0.2 2
-    }
-
-    # transmission gate pfets and the sampling pfet
-    rect locali -12.8 [expr {$tgp_y + 0.06}] -12.6 [expr {$tgp_y + 0.23}]
-    strip pmos y $tgp_y -12.6 4 0.15 [list VTAP en_cal_b mux_p:0.7 en_vin_b VIN]
-    set g1 [expr {$tgp_y + 0.365}]
-    set g2 [expr {$tgp_y + 1.215}]
-    rect poly -8.6 [expr {$g1 - 0.075}] -8.115 [expr {$g1 + 0.075}]
-    pcon -8.25 $g1
-    rect poly -8.6 [expr {$g2 - 0.075}] -7.415 [expr {$g2 + 0.075}]
-    pcon -7.55 $g2
-    strip pmos x -7.1 [expr {$tgp_y + 0.1}] 1 0.15 [list mux_p cks_b gate_p]
-    rect locali -8.6 [expr {$tgp_y + 0.705}] -6.87 [expr {$tgp_y + 0.875}]
-    name mux_p locali -8.3 [expr {$tgp_y + 0.79}]
-    rect poly -6.81 [expr {$tgp_y + 1.1}] -6.66 [expr {$tgp_y + 1.45}]
-    pcon -6.735 [expr {$tgp_y + 1.45}]
-    stack -6.515 [expr {$tgp_y + 0.5}] -0.55 2
-    rect m2 -6.645 3.46 -6.385 [expr {$tgp_y - 0.05}]
-
-    # column and bus contacts
-    foreach x [list $bus_vtap $bus_vin $bus_vtap $bus_vin $bus_en_cal $bus_en_vin $bus_en_cal_b $bus_en_vin_b] \
-        y [list 0.895 1.775 [expr {$tgp_y + 0.145}] [expr {$tgp_y + 1.435}] 1.115 2.05 $g1 $g2] \
-        dy {0.35 0.35 0.35 -0.35 0.35 0.35 0.35 0.35} {
-        if {$mx < 0 && $x == $bus_en_cal} {
-            mcon $x $y
-            rect m1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] $y
-            continue
-        }
-        stack $x $y $dy
-    }
-}
-set mx 1
-rect m2 -10.03 2.02 10.03 2.3
-via2 -0.7 2.16
-rect nwell -13.6 [expr {$sw_y - 0.18}] -4.34 [expr {$tgp_y + 1.76}]
-rect nwell 4.34 [expr {$sw_y - 0.18}] 13.6 [expr {$tgp_y + 1.76}]
-
-# LOGIC
-# One row on either side of the latch: nfets below, pfets above, gates on shared poly lines,
-# every input pad at pad_y in the gap.
-set ln_y 7.35
-set lp_y 9.25
-set pad_y 8.89
-set vss_y 7.075
-set vdd_y 10.755
-set pins [dict create]    ;# net -> {x y} ... in drawn coordinates
-
-proc pin {net x y} {
-    global pins mx
-    dict lappend pins $net [list [expr {$mx * $x}] $y]
-}
+# LOGIC ROW
+# Beside the tail and the pair: the trim inverters under their switches and the SR gate.
+# nfets on the tap row, pfets above, every input pad at pad_y between them.
+set ln_y 25.75
+set pad_y 27.29
+set lp_y 27.65
+set vdd_y 29.155
 
 proc gate_pad {x g side} {
     global pad_y
@@ -591,21 +751,19 @@ proc supply_li {x top bottom} {
 }
 
 proc inverter {x0 in out wn wp} {
-    global ln_y lp_y pad_y vss_y vdd_y
+    global ln_y lp_y pad_y vdd_y
     strip nmos x $x0 $ln_y $wn 0.15 [list VSS $in $out]
     strip pmos x $x0 $lp_y $wp 0.15 [list VDD $in $out]
     rect poly [expr {$x0 + 0.29}] [expr {$ln_y + $wn}] [expr {$x0 + 0.44}] $lp_y
     gate_pad [expr {$x0 + 0.165}] [expr {$x0 + 0.365}] -1
     rect locali [expr {$x0 + 0.5}] [expr {$ln_y + $wn - 0.1}] [expr {$x0 + 0.67}] [expr {$lp_y + 0.1}]
-    supply_li [expr {$x0 + 0.145}] $ln_y [expr {$vss_y - 0.085}]
+    supply_li [expr {$x0 + 0.145}] $ln_y 25.3
     supply_li [expr {$x0 + 0.145}] [expr {$vdd_y + 0.085}] [expr {$lp_y + $wp}]
-    pin $in [expr {$x0 + 0.165}] $pad_y
-    pin $out [expr {$x0 + 0.585}] $pad_y
     rawname $out locali [expr {$x0 + 0.585}] $pad_y
 }
 
 proc nand {x0 a b out mid wn wp} {
-    global ln_y lp_y pad_y vss_y vdd_y
+    global ln_y lp_y pad_y vdd_y
     strip nmos x $x0 $ln_y $wn 0.15 [list $out $a -:0.29 $b VSS]
     strip pmos x $x0 $lp_y $wp 0.15 [list VDD $a $out $b VDD]
     rect poly [expr {$x0 + 0.29}] [expr {$ln_y + $wn}] [expr {$x0 + 0.44}] $lp_y
@@ -615,227 +773,228 @@ proc nand {x0 a b out mid wn wp} {
     set top [expr {$ln_y + $wn}]
     rect locali [expr {$x0 + 0.06}] [expr {$top - 0.1}] [expr {$x0 + 0.67}] [expr {$top + 0.19}]
     rect locali [expr {$x0 + 0.5}] [expr {$top - 0.1}] [expr {$x0 + 0.67}] [expr {$lp_y + 0.1}]
-    supply_li [expr {$x0 + 1.025}] $ln_y [expr {$vss_y - 0.085}]
+    supply_li [expr {$x0 + 1.025}] $ln_y 25.3
     supply_li [expr {$x0 + 0.145}] [expr {$vdd_y + 0.085}] [expr {$lp_y + $wp}]
     supply_li [expr {$x0 + 1.025}] [expr {$vdd_y + 0.085}] [expr {$lp_y + $wp}]
-    pin $a [expr {$x0 + 0.165}] $pad_y
-    pin $b [expr {$x0 + 1.005}] $pad_y
-    pin $out [expr {$x0 + 0.585}] $pad_y
     rawname $out locali [expr {$x0 + 0.585}] $pad_y
     rawname $mid ndiff [expr {$x0 + 0.585}] [expr {$ln_y + 0.1}]
 }
 
-set slots {-12.86 -11.86 -10.86 -9.86 -8.86 -7.86 -6.42 -5.42 -3.98}
-foreach mx {1 -1} side {p n} {
-    foreach k {0 1 2 3} {
-        inverter [lindex $slots $k] T[string toupper $side]$k trim_${side}${k}_b 0.42 0.42
-    }
-    set sr [expr {$mx > 0 ? {Q latch_p QB sr_q_x} : {QB latch_n Q sr_qb_x}}]
-    lassign $sr out a b mid
-    nand [lindex $slots 8] $a $b $out $mid 1 1
-    if {$mx > 0} {
-        inverter [lindex $slots 4] en_cal_b en_cal 0.84 0.84
-        nand [lindex $slots 5] CKS CAL en_cal_b cal_nand_x 0.84 0.84
-        inverter [lindex $slots 6] en_vin_b en_vin 0.84 0.84
-        nand [lindex $slots 7] CKS cal_b en_vin_b vin_nand_x 0.84 0.84
-    } else {
-        inverter [lindex $slots 4] CAL cal_b 0.42 0.84
-        inverter [lindex $slots 5] CKS cks_b 0.42 1
-        inverter [lindex $slots 6] en_ref_b en_ref 0.84 0.84
-        nand [lindex $slots 7] CKS VDD en_ref_b ref_nand_x 0.84 0.84
-    }
-    # rails
-    rect locali -13.3 [expr {$vss_y - 0.085}] -2.8 [expr {$vss_y + 0.085}]
-    tap n -13.3 [expr {$vdd_y - 0.205}] -2.75 [expr {$vdd_y + 0.205}]
-    rect locali -13.3 [expr {$vdd_y - 0.085}] -2.45 [expr {$vdd_y + 0.085}]
-    mcon -13.2 $vdd_y
-    rect m1 -13.6 [expr {$vdd_y - 0.145}] -13.085 [expr {$vdd_y + 0.145}]
-    mcon -2.55 $vdd_y
-    rect m1 -2.665 $vdd_y -2.435 11.05
-    via1 -2.55 11.05
-    mcon -4.2 $vss_y
-    via1 -4.2 [expr {$vss_y + 0.25}]
-    rect m1 -4.315 $vss_y -4.085 [expr {$vss_y + 0.25}]
-    tap n -13.38 4.1 -12.97 4.55
-    mcon -13.175 4.325
-    rect m1 -13.6 4.18 -13.06 4.47
-    rect m1 -13.6 4.18 -13.4 $vdd_y
-    rect m1 -13.56 [expr {$vdd_y - 0.155}] -13.2 [expr {$vdd_y + 0.155}]
-}
-set mx 1
-rect m2 -4.33 [expr {$vss_y + 0.11}] 4.33 [expr {$vss_y + 0.39}]
-via2 1.4 [expr {$vss_y + 0.25}]
-rect nwell -13.6 [expr {$lp_y - 0.18}] 13.6 [expr {$vdd_y + 0.385}]
+# TRIM BANK ROWS
+# Each bit has its own nfet and pfet switch strip straight above its inverter, first column
+# on int_p under the pfet gate contact. The nfet gates are contacted below their strip, the
+# pfet gates above; the strips' columns are joined between them, where metal 1 carries int_p
+# (p_y) and each bit's trim node (t_y).
+set nb_y 29.66
+set sn_y 29.95
+set p_y 30.6
+set t_y 31.1
+set sp_y 31.4
+set pb_y 32.15
+set cv_y 32.7
+set cap_y 33.0
+set cb_y 33.8
+set nand_x -6.3
+set inv_x {-13.1 -11.965 -10.39 -7.935}
+set tp_y {25.85 26.3 26.75 27.2}
 
-# SUPPLY LINKS
-set mx 1
-rect m2 -2.68 10.91 2.68 11.19
-via2 -1.4 11.05
-via1 -1.0 [expr {$platch_y + 0.5}]
-rect m2 -1.54 [expr {$platch_y + 0.34}] -0.87 [expr {$platch_y + 0.66}]
-via2 -1.4 [expr {$platch_y + 0.5}]
-
-# LOCAL LINKS
 foreach mx {1 -1} {
-    # latch to the SR latch
-    set y [expr {$mx > 0 ? $gap_y + 0.22 : $gap_y - 0.22}]
-    via1 -0.2 $y
-    rect m2 -3.945 [expr {$y - 0.14}] -0.07 [expr {$y + 0.14}]
-    via1 -3.815 $y
-    rect m1 -3.93 $y -3.7 $pad_y
-    mcon -3.815 $pad_y
-
-    # trim switch gates from their inverters
-    foreach bit {0 1 2 3} drop {-13.1 -11.3 -10.165 -9.0} {
-        set out [expr {[lindex $slots $bit] + 0.585}]
-        rect m2 [expr {$drop - 0.13}] [expr {$sw_y + 0.95}] [expr {$drop + 0.13}] 7.1
-        via1 $drop 7.1
-        rect m1 [expr {min($drop, $out) - 0.13}] 6.94 [expr {max($drop, $out) + 0.13}] 7.26
-        rect m1 [expr {$out - 0.115}] 6.985 [expr {$out + 0.115}] 7.9
-        mcon $out 7.9
-    }
-
-    # sampling pfet gates
-    mcon -6.735 [expr {$tgp_y + 1.45}]
-    via1 -6.735 6.85
-}
-set mx 1
-rect m2 -6.865 6.71 6.865 6.99
-mcon 7.275 8.3
-rect m1 7.16 7.2 7.39 8.3
-rect m1 6.62 7.2 7.39 7.43
-rect m1 6.62 6.85 6.85 7.43
-
-# CHANNEL
-# Metal 2 tracks above the logic, metal 1 stubs down to the gate pads, metal 3 to the buses.
-# A pin: x and kind (pad, bus, edge).
-set nets {
-    CKS {{-7.695 pad} {-5.255 pad} {5.255 pad} {7.695 pad} {-0.7 bus}}
-    CAL {{-6.855 pad} {8.695 pad} {0.7 bus}}
-    cal_b {{-4.415 pad} {8.275 pad}}
-    Q {{-3.395 pad} {2.975 pad} {13.6 edge}}
-    QB {{3.395 pad} {-2.975 pad} {13.6 edge}}
-    VTAP {{-13.6 edge} {-12.6 bus} {11.85 bus} {12.6 bus}}
-    en_cal {{-8.275 pad} {-13.3 bus}}
-    en_cal_b {{-7.275 pad} {-8.695 pad} {-8.25 bus}}
-    en_vin {{-5.835 pad} {-10.3 bus}}
-    en_vin_b {{-4.835 pad} {-6.255 pad} {-7.55 bus}}
-    en_ref {{5.835 pad} {10.3 bus}}
-    en_ref_b {{4.835 pad} {6.255 pad} {7.55 bus}}
-    VDD {{-1.4 bus} {8.25 bus} {4.415 pad}}
-}
-foreach k {0 1 2 3} {
-    set x [expr {[lindex $slots $k] + 0.165}]
-    lappend nets TP$k [list [list -13.6 edge] [list $x pad]]
-    lappend nets TN$k [list [list 13.6 edge] [list [expr {-$x}] pad]]
-}
-set bus_from [dict create -13.3 1.815 -12.6 1.595 -10.3 2.75 -8.25 6.265 -7.55 7.115 \
-    11.85 1.775 12.6 1.595 10.3 2.75 7.55 7.115 8.25 6.265]
-set track0 11.55
-set pitch 0.52
-set busy {}
-foreach {net list} $nets {
-    set xs [lmap p $list {lindex $p 0}]
-    set x0 [lmin $xs]
-    set x1 [lmax $xs]
-    set t 0
-    while {1} {
-        set free 1
-        foreach b $busy {
-            lassign $b bt bx0 bx1
-            if {$bt == $t && $x0 < $bx1 + 0.6 && $x1 > $bx0 - 0.6} {set free 0; break}
+    foreach k {0 1 2 3} x0 $inv_x ty $tp_y {
+        inverter $x0 [nm TP$k] [nm trim_p${k}_b] 0.42 0.42
+        set n [expr {1 << $k}]
+        set items {}
+        for {set j 0} {$j < $n} {incr j} {
+            lappend items [expr {$j % 2 ? "t" : "P"}] g
         }
-        if {$free} break
-        incr t
+        lappend items [expr {$n % 2 ? "t" : "P"}]
+        set xs [expr {$x0 + 0.44}]
+        set nc [strip nmos x $xs $sn_y 0.42 0.15 $items]
+        set pc [strip pmos x $xs $sp_y 0.42 0.15 $items]
+        set gates {}
+        set ts {}
+        foreach item $items c $nc {
+            if {$item eq "g"} {lappend gates $c; continue}
+            rect locali [expr {$c - 0.085}] [expr {$sn_y + 0.4}] [expr {$c + 0.085}] [expr {$sp_y + 0.02}]
+            if {$item eq "P"} {mcon $c $p_y} else {mcon $c $t_y; lappend ts $c}
+        }
+        set g0 [lindex $gates 0]
+        set g1 [lindex $gates end]
+
+        # nfet gates on TPk from the port
+        rect poly [expr {$x0 + 0.03}] [expr {$nb_y - 0.075}] [expr {$g1 + 0.075}] [expr {$nb_y + 0.075}]
+        foreach g $gates {rect poly [expr {$g - 0.075}] [expr {$nb_y - 0.075}] [expr {$g + 0.075}] $sn_y}
+        pcon [expr {$x0 + 0.165}] $nb_y h
+        mcon [expr {$x0 + 0.165}] $nb_y
+        mcon [expr {$x0 + 0.165}] $pad_y
+        rect m1 [expr {$x0 + 0.05}] $ty [expr {$x0 + 0.28}] $nb_y
+        via1 [expr {$x0 + 0.165}] $ty
+        rect m2 -13.6 [expr {$ty - 0.14}] [expr {$x0 + 0.165}] [expr {$ty + 0.14}]
+        if {$mx > 0} {
+            tag TP$k w m2 -13.6 [expr {$ty - 0.14}] -13.3 [expr {$ty + 0.14}]
+        } else {
+            tag TN$k e m2 13.3 [expr {$ty - 0.14}] 13.6 [expr {$ty + 0.14}]
+        }
+
+        # pfet gates on the inverter's output, metal 2 straight up
+        set out [expr {$x0 + 0.585}]
+        rect poly [expr {$g0 - 0.075}] [expr {$pb_y - 0.075}] [expr {$g1 + 0.075}] [expr {$pb_y + 0.075}]
+        foreach g $gates {rect poly [expr {$g - 0.075}] [expr {$sp_y + 0.42}] [expr {$g + 0.075}] [expr {$pb_y + 0.075}]}
+        pcon $out $pb_y h
+        mcon $out $pb_y
+        rect m1 [expr {$out - 0.115}] 31.75 [expr {$out + 0.115}] $pb_y
+        via1 $out 31.75
+        mcon $out 27.9
+        rect m1 [expr {$out - 0.115}] 27.9 [expr {$out + 0.115}] 28.35
+        via1 $out 28.35
+        rect m2 [expr {$out - 0.14}] 28.35 [expr {$out + 0.14}] 31.75
+
+        # trim node: the bit's columns joined, and up to its capacitor gates
+        if {[llength $ts] > 1} {
+            rect m1 [lindex $ts 0] [expr {$t_y - 0.115}] [lindex $ts end] [expr {$t_y + 0.115}]
+        }
+        set tx [lindex $ts 0]
+        set cx [lindex {-12.075 -11.195 -9.875 -6.795} $k]
+        rect m1 [expr {$tx - 0.115}] $t_y [expr {$tx + 0.115}] $cv_y
+        rect m1 [expr {min($tx, $cx) - 0.115}] [expr {$cv_y - 0.115}] [expr {max($tx, $cx) + 0.115}] [expr {$cv_y + 0.115}]
+        rect m1 [expr {$cx - 0.115}] $cv_y [expr {$cx + 0.115}] $cb_y
+        pcon $cx $cb_y
+        mcon $cx $cb_y
+        name trim_p$k m1 $tx $t_y
     }
-    lappend busy [list $t $x0 $x1]
-    set y [expr {$track0 + $t * $pitch}]
-    rect m2 [expr {$x0 - 0.14}] [expr {$y - 0.14}] [expr {$x1 + 0.14}] [expr {$y + 0.14}]
-    foreach p $list {
-        lassign $p x kind
-        switch $kind {
-            pad {
-                mcon $x $pad_y
-                rect m1 [expr {$x - 0.115}] $pad_y [expr {$x + 0.115}] $y
-                via1 $x $y
-            }
-            bus {
-                if {[dict exists $bus_from $x]} {
-                    set from [dict get $bus_from $x]
-                    rect m3 [expr {$x - 0.15}] [expr {min($from, $y) - 0.19}] [expr {$x + 0.15}] [expr {max($from, $y) + 0.19}]
-                }
-                via2 $x $y
-            }
-            edge {
-                set side [expr {$x < 0 ? "w" : "e"}]
-                set e0 [expr {$x < 0 ? $x - 0.14 : $x - 0.3}]
-                box values [u [expr {$x < 0 ? $x : $x - 0.3}]] [u [expr {$y - 0.14}]] [u [expr {$x < 0 ? $x + 0.3 : $x}]] [u [expr {$y + 0.14}]]
-                label $net $side m2
-                port make
-            }
+    # int_p along the switch rows to the reset
+    rect m1 -12.515 [expr {$p_y - 0.115}] -0.765 [expr {$p_y + 0.115}]
+    name int_p m1 -3 $p_y
+
+    # switch wells, joined to the latch's well
+    rect nwell -12.84 [expr {$sp_y - 0.18}] -2.3 32.4
+    rect nwell -3.4 [expr {$sp_y - 0.18}] -2.3 [expr {$platch_y + 2.18}]
+
+    # SR gate
+    nand $nand_x [nm QB] [nm latch_p] [nm Q] [nm sr_q_x] 1 1
+
+    # latch output down to it
+    rect m2 -5.435 [expr {$exit_y - 0.14}] -0.44 [expr {$exit_y + 0.14}]
+    rect m2 -5.435 27.75 -5.155 [expr {$exit_y + 0.14}]
+    via1 -5.295 27.75
+    mcon -5.295 $pad_y
+    rect m1 -5.41 $pad_y -5.18 27.75
+
+    # logic rails
+    tap n -13.3 [expr {$vdd_y - 0.205}] -4.4 [expr {$vdd_y + 0.205}]
+    rect nwell -13.48 [expr {$lp_y - 0.18}] -4.62 [expr {$vdd_y + 0.385}]
+    rect nwell -13.48 27.9 -4.22 [expr {$vdd_y + 0.385}]
+    mcon -4.6 $vdd_y
+    via1 -4.6 [expr {$vdd_y + 0.35}]
+    rect m1 -4.715 $vdd_y -4.485 [expr {$vdd_y + 0.35}]
+
+    # CAPACITOR STRIP
+    # Dummy, bits 0 to 3, ballast, dummy; gates contacted above, VSS below.
+    set items {VSS:0.3 D}
+    foreach bit {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 B B B D} {lappend items VSS $bit}
+    lappend items VSS
+    set cc [strip nmos x -12.89 $cap_y 0.42 0.15 $items]
+    set groups [dict create]
+    foreach item $items c $cc {
+        if {[string match VSS* $item]} {
+            rect locali [expr {$c - 0.085}] $cv_y [expr {$c + 0.085}] [expr {$cap_y + 0.02}]
+        } else {
+            dict lappend groups $item $c
         }
     }
-    if {$net ni {VDD VTAP CKS CAL Q QB} && ![string match T?? $net] && ![string match T? $net]} {
-        box values [u [expr {$x0 - 0.03}]] [u [expr {$y - 0.03}]] [u [expr {$x0 + 0.03}]] [u [expr {$y + 0.03}]]
-        label $net c m2
+    rect locali -13.465 [expr {$cv_y - 0.085}] -3.875 [expr {$cv_y + 0.085}]
+    foreach g [dict get $groups D] {
+        rect poly [expr {$g - 0.075}] $cv_y [expr {$g + 0.075}] $cap_y
+        pcon $g $cv_y
+        rect locali [expr {$g - 0.305}] [expr {$cv_y - 0.165}] [expr {$g + 0.305}] $cap_y
     }
-}
-set top [expr {$track0 + ([lmax [lmap b $busy {lindex $b 0}]] + 1) * $pitch + 0.2}]
+    foreach bit {0 1 2 3 B} {
+        set gs [dict get $groups $bit]
+        rect poly [expr {[lmin $gs] - 0.075}] [expr {$cb_y - 0.075}] [expr {[lmax $gs] + 0.075}] [expr {$cb_y + 0.075}]
+        foreach g $gs {rect poly [expr {$g - 0.075}] [expr {$cap_y + 0.42}] [expr {$g + 0.075}] $cb_y}
+    }
+    # ballast gates to the integrating node at the reset's column
+    pcon -5.035 $cb_y
+    mcon -5.035 $cb_y
+    rect m1 -5.15 $ballast_y -4.92 $cb_y
+    rect m1 -5.15 [expr {$ballast_y - 0.115}] -1.94 [expr {$ballast_y + 0.115}]
+    name int_p m1 -3 $ballast_y
 
-# MIM CAPACITORS
-# Boost under, hold over, one metal 4 line from both top plates down to the gate node between
-# them, 1.34 um from either plate edge.
-proc mim {x0 y0 size} {
-    set x1 [expr {$x0 + $size}]
-    set y1 [expr {$y0 + $size}]
-    rect m3 [expr {$x0 - 0.2}] [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]
-    rect mimcap $x0 $y0 $x1 $y1
-    rect mimcapcontact [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
-    rect m4 [expr {$x0 + 0.19}] [expr {$y0 + 0.19}] [expr {$x1 - 0.19}] [expr {$y1 - 0.19}]
-}
-foreach mx {1 -1} {
-    mim -5.93 1.0 1.6
-    via2 -4.0 0.815
-    rect m3 -4.2 0.625 -3.81 1.2
-    mim -5.95 6.05 3.0
-    rect m3 -2.8 [expr {$vss_y + 0.05}] -2.2 [expr {$vss_y + 0.45}]
-    via2 -2.45 [expr {$vss_y + 0.25}]
-    rect m2 -5.33 3.46 -4.77 3.76
-    rect m2 -5.33 3.46 -5.07 4.13
-    via2 -5.2 4.13
-    rect m3 -5.4 3.94 -5.0 4.7
-    via3 -5.2 4.5
-    rect m4 -5.35 2.3 -5.05 6.35
+    # VSS of the strip and the logic, down the outer edge to the tap row. A tie butts the
+    # strip's outer end, because the switch wells keep the tap row out of reach.
+    tap p -13.35 $cap_y -12.89 [expr {$cap_y + 0.42}]
+    rect locali -13.22 $cv_y -13.0 [expr {$cap_y + 0.1}]
+    foreach y [list 25.25 $cv_y] {mcon -13.35 $y}
+    rect m1 -13.465 [expr {9.455 - $oy}] -13.235 $cv_y
 }
 set mx 1
-# BOTTOM RAIL
-set edge 13.6
-tap p [expr {-$edge + 0.1}] 0.05 [expr {$edge - 0.1}] 0.46
-rect m1 [expr {-$edge + 0.1}] 0.1 [expr {$edge - 0.1}] 0.41
-for {set x -13} {$x <= 13.01} {set x [expr {$x + 1}]} {
-    rect viali [expr {$x - 0.085}] 0.17 [expr {$x + 0.085}] 0.34
-}
-foreach x {-3 -1 1 3} {
-    mcon $x [expr {$tail_y + 0.145}]
-    rect m1 [expr {$x - 0.115}] 0.1 [expr {$x + 0.115}] [expr {$tail_y + 0.29}]
-}
-mcon [expr {$tx + 0.21}] [expr {$vbn_y - 0.145}]
-rect m1 [expr {$tx + 0.095}] 0.1 [expr {$tx + 0.325}] [expr {$vbn_y - 0.145}]
-via1 1.9 0.255
-rect m2 1.4 0.095 1.9 0.415
-via2 1.4 0.255
-name VSS m1 -7 0.255
 
-foreach net $column_ports x {-11.85 -1.4 -0.7 0 0.7 1.4 -11.1} {
+# Q AND QB
+# Each SR gate's output crosses to the other gate's input on metal 2, under the pair's gates.
+set qy 26.8
+set qby 27.25
+mcon -5.715 27.45
+rect m1 -5.83 $qy -5.6 27.45
+via1 -5.715 $qy
+rect m2 -5.845 [expr {$qy - 0.14}] 6.685 [expr {$qy + 0.14}]
+via1 6.555 $qy
+rect m1 6.44 $qy 6.67 $pad_y
+rect m1 6.02 [expr {$pad_y - 0.115}] 6.67 [expr {$pad_y + 0.115}]
+mcon 6.135 $pad_y
+tag Q c m2 -4.5 [expr {$qy - 0.14}] -4.2 [expr {$qy + 0.14}]
+mcon 5.715 27.45
+rect m1 5.6 $qby 5.83 27.45
+via1 5.715 $qby
+rect m2 -6.685 [expr {$qby - 0.14}] 5.845 [expr {$qby + 0.14}]
+via1 -6.555 $qby
+rect m1 -6.67 $qby -6.44 $pad_y
+rect m1 -6.67 [expr {$pad_y - 0.115}] -6.02 [expr {$pad_y + 0.115}]
+mcon -6.135 $pad_y
+tag QB c m2 4.2 [expr {$qby - 0.14}] 4.5 [expr {$qby + 0.14}]
+
+# VDD
+# Logic rails and the switch wells to the VDD column
+rect m2 -4.73 [expr {$vdd_y + 0.21}] 4.73 [expr {$vdd_y + 0.49}]
+via2 -1.4 [expr {$vdd_y + 0.35}]
+foreach mx {1 -1} {
+    tap n -3.35 31.4 -2.75 31.81
+    mcon -3.05 31.6
+    rect m1 -3.165 31.6 -2.935 31.95
+    via1 -3.05 31.95
+}
+set mx 1
+rect m2 -3.18 31.81 3.18 32.09
+via2 -1.4 31.95
+
+# VDD line opposite the VDD column
+foreach y [list [expr {$vdd_y + 0.35}] 31.95 [expr {$platch_y + 0.5}]] {via2 1.4 $y}
+via1 1.0 [expr {$platch_y + 0.5}]
+rect m2 0.87 [expr {$platch_y + 0.34}] 1.54 [expr {$platch_y + 0.66}]
+set oy 0
+
+# COLUMNS
+foreach net $column_ports x $column_x {
     rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $top
     box values [u [expr {$x - 0.19}]] 0 [u [expr {$x + 0.19}]] [u 0.38]
     label $net s m3
     port make
 }
 
+# MIRROR LINES
+# The column set is one-sided, so lines of the same metal 3 stand opposite VDD, CAL and VIN
+# to give each twin net the same coupling. The one at 1.4 is VDD, the outer two are VSS.
+foreach x {1.4 11.95 12.7} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $top}
+foreach y [list 6.155 $vdd_link] {via2 1.4 $y}
+foreach x {11.95 12.7} {
+    via1 $x 0.255
+    rect m2 [expr {$x - 0.14}] 0.095 [expr {$x + 0.14}] 0.79
+    via2 $x 0.605
+}
+
 # OUTPUT
 box values [u -$edge] 0 [u $edge] [u $top]
 puts "slice: [format %.2f [expr {2 * $edge}]] x [format %.2f $top] um"
-save
+file mkdir $outdir/cells
+foreach cell [cellname list children slice] {cellname filepath $cell $outdir/cells}
+writeall force
 gds write $outdir/slice.gds
 quit -noprompt

@@ -200,38 +200,6 @@ def test_comparator_delay_needs_every_ck_edge():
         delay_post.comparator_delays(time, wave, VDD, 3)
 
 
-def headroom_waves(drops, after=0.2e-9, ck_lag=0.4e-9):
-    """CK of 4 ns and slice 1's tail nodes; in cycle n the tail source holds drops[n] from
-    0.1 ns to 0.3 ns after CK rises, and 0.6 V at every other time."""
-    cycles = len(drops)
-    time = np.linspace(0, 4e-9 * cycles + 2e-9, 40001)
-    ck = [t for n in range(cycles + 1) for t in (n * 4e-9 + ck_lag, n * 4e-9 + ck_lag + 2e-9)]
-    tail = np.full_like(time, 0.6)
-    for n, drop in enumerate(drops):
-        rise = n * 4e-9 + ck_lag
-        tail[(time > rise + after - 0.1e-9) & (time < rise + after + 0.1e-9)] = drop
-    return time, {"ck": square(time, ck), "tail1": tail + 0.05, "tail_switch1": np.full_like(time, 0.05)}
-
-
-def test_tail_headroom_takes_the_smallest_drop_of_the_chosen_cycles():
-    time, wave = headroom_waves([0.30, 0.18, 0.25, 0.05])
-    assert delay_post.tail_headroom(time, wave, VDD, [1, 2], 0.2e-9) == pytest.approx(0.18, abs=1e-3)
-    time, wave = headroom_waves([0.30, 0.25, 0.18, 0.05])
-    assert delay_post.tail_headroom(time, wave, VDD, [1, 2], 0.2e-9) == pytest.approx(0.18, abs=1e-3)
-
-
-def test_tail_headroom_reads_after_the_rising_edge():
-    time, wave = headroom_waves([0.30, 0.18])
-    assert delay_post.tail_headroom(time, wave, VDD, [0, 1], 0.2e-9) == pytest.approx(0.18, abs=1e-3)
-    assert delay_post.tail_headroom(time, wave, VDD, [0, 1], 2.2e-9) == pytest.approx(0.6, abs=1e-3)
-
-
-def test_tail_headroom_needs_the_cycle():
-    time, wave = headroom_waves([0.30, 0.18])
-    with pytest.raises(measure.MeasureError):
-        delay_post.tail_headroom(time, wave, VDD, [1, 4], 0.2e-9)
-
-
 # SLICE BENCH
 def test_trim_codes_sign_and_channels():
     tp = 5 << 0            # channel 1 raised by 5
@@ -293,26 +261,34 @@ def test_slice_figures_take_exactly_one_value():
         slice_bench.figures("bisect_tapa = nonsense\n", ["bisect_tapa"])
 
 
-def slice_thresholds(offsets_mv, residuals_mv, calmode_mv, track_v):
+def slice_thresholds(offsets_mv, residuals_mv, calmode_mv, settle_mv, direct_mv=None, gains=(4.0, 4.0, 4.0)):
     """Thresholds of the three bench slices with known offsets, a law of +1.5/-1.2 mV a first step
-    and +16/-15 mV at full code, in V as the decks echo them."""
+    and +16/-15 mV at full code, thresholds after the step (above, below) settle_mv from the
+    untrimmed one, and operating points with the given preamplifier gains, in V as the decks echo them."""
     first, second = {}, {}
-    for (name, tap), offset in zip(slice_bench.SLICES.items(), offsets_mv):
+    direct_mv = residuals_mv if direct_mv is None else direct_mv
+    for (name, tap), offset, (above, below), gain in zip(slice_bench.SLICES.items(), offsets_mv, settle_mv, gains):
         vtap = 0.7 + tap * 0.01875
         zero = vtap + offset * 1e-3
         first.update({f"tap{name}": vtap, f"untrimmed{name}": zero, f"plus1{name}": zero + 1.5e-3,
-                      f"minus1{name}": zero - 1.2e-3, f"plus15{name}": zero + 16e-3, f"minus15{name}": zero - 15e-3})
-    for (name, tap), residual, calmode in zip(slice_bench.SLICES.items(), residuals_mv, calmode_mv):
+                      f"minus1{name}": zero - 1.2e-3, f"plus15{name}": zero + 16e-3, f"minus15{name}": zero - 15e-3,
+                      f"fromabove{name}": zero + above * 1e-3, f"frombelow{name}": zero + below * 1e-3,
+                      f"gain_in_above{name}": 0.0049, f"gain_in_below{name}": -0.0051,
+                      f"gain_out_above{name}": 0.0049 * gain + 0.002, f"gain_out_below{name}": -0.0051 * gain + 0.002})
+    for (name, tap), residual, direct, calmode in zip(slice_bench.SLICES.items(), residuals_mv, direct_mv, calmode_mv):
         second[f"trimmed{name}"] = 0.7 + tap * 0.01875 + residual * 1e-3
+        second[f"direct{name}"] = 0.7 + tap * 0.01875 + direct * 1e-3
         second[f"calmode{name}"] = calmode * 1e-3
-    for key, value in track_v.items():
-        first[f"track_{key}"] = value
     return first, second
+
+
+QUIET = [(0.0, 0.0)] * 3
+ZERO = {"a": 0, "m": 0, "b": 0}
 
 
 def test_slice_figures_known_answer():
     first, second = slice_thresholds([3.0, -4.0, 1.0], [0.5, -2.5, 1.0], [0.2, -2.0, 1.0],
-                                     {"downap": 0.0012, "upmn": -0.0031})
+                                     [(-0.4, 0.3), (-1.3, 0.9), (0.2, 0.6)], gains=(3.6, 4.1, 3.9))
     result = slice_bench.slice_figures(first, second, {"a": -2, "m": 3, "b": 0})
     assert result["offset"] == pytest.approx({1: 3.0, 16: -4.0, 31: 1.0}, abs=1e-6)
     assert result["steps"] == pytest.approx([1.5, 1.2] * 3, abs=1e-6)
@@ -322,26 +298,82 @@ def test_slice_figures_known_answer():
     assert result["ratio"][16] == pytest.approx(-4.0 / 16.0, abs=1e-6)
     assert result["residual"] == pytest.approx(2.5, abs=1e-6)
     assert result["shift"] == pytest.approx(0.5, abs=1e-6)
-    assert result["track"] == pytest.approx(3.1, abs=1e-6)
+    assert result["settle"] == pytest.approx(1.3, abs=1e-6)
+    assert result["gain"] == pytest.approx(3.6, abs=1e-6)
+
+
+def test_cal_to_conversion_takes_the_worse_source():
+    # behind the source's share the shift is 0.3 mV, driven directly 0.9 mV, and the other way round
+    first, second = slice_thresholds([0, 0, 0], [0.3, 0, 0], [0, 0, 0], QUIET, direct_mv=[0.9, 0, 0])
+    assert slice_bench.slice_figures(first, second, ZERO)["shift"] == pytest.approx(0.9, abs=1e-6)
+    first, second = slice_thresholds([0, 0, 0], [0.9, 0, 0], [0, 0, 0], QUIET, direct_mv=[0.3, 0, 0])
+    assert slice_bench.slice_figures(first, second, ZERO)["shift"] == pytest.approx(0.9, abs=1e-6)
+    first, second = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0.4], QUIET, direct_mv=[0, 0, -0.8])
+    assert slice_bench.slice_figures(first, second, ZERO)["shift"] == pytest.approx(1.2, abs=1e-6)
 
 
 def test_slice_figures_pick_the_worst_in_either_order():
-    forward = slice_bench.slice_figures(*slice_thresholds([0, 0, 0], [3.0, -1.0, 0.0], [0, 0, 0], {"upa": 0.001}),
-                                        {"a": 0, "m": 0, "b": 0})
-    backward = slice_bench.slice_figures(*slice_thresholds([0, 0, 0], [0.0, -1.0, 3.0], [0, 0, 0], {"upb": -0.001}),
-                                         {"a": 0, "m": 0, "b": 0})
+    forward = slice_bench.slice_figures(
+        *slice_thresholds([0, 0, 0], [3.0, -1.0, 0.0], [0, 0, 0], [(-1.0, 0), (0, 0.4), (0, 0)], gains=(3.0, 4.0, 5.0)),
+        ZERO)
+    backward = slice_bench.slice_figures(
+        *slice_thresholds([0, 0, 0], [0.0, -1.0, 3.0], [0, 0, 0], [(0, 0), (0.4, 0), (0, 1.0)], gains=(5.0, 4.0, 3.0)),
+        ZERO)
     assert forward["residual"] == pytest.approx(3.0) and backward["residual"] == pytest.approx(3.0)
-    assert forward["track"] == pytest.approx(1.0) and backward["track"] == pytest.approx(1.0)
+    assert forward["settle"] == pytest.approx(1.0) and backward["settle"] == pytest.approx(1.0)
+    assert forward["gain"] == pytest.approx(3.0) and backward["gain"] == pytest.approx(3.0)
 
 
 def test_slice_figures_refuse_missing_thresholds():
-    first, second = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], {"upa": 0.0})
-    del first["plus15m"]
+    for table, key in ((0, "plus15m"), (0, "fromabovea"), (0, "frombelowb"), (0, "gain_out_belowm"),
+                       (1, "directb"), (1, "calmodea")):
+        tables = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], QUIET)
+        del tables[table][key]
+        with pytest.raises(measure.MeasureError):
+            slice_bench.slice_figures(*tables, ZERO)
+
+
+# SETTLING AND GAIN
+def test_settle_errors_are_signed_against_the_steady_threshold():
+    first, _ = slice_thresholds([2.0, -3.0, 0.5], [0, 0, 0], [0, 0, 0], [(-0.8, 0.5), (0.25, -1.5), (0, 1.7)])
+    errors = slice_bench.settle_errors(first)
+    assert errors[(1, "fromabove")] == pytest.approx(-0.8, abs=1e-6)
+    assert errors[(1, "frombelow")] == pytest.approx(0.5, abs=1e-6)
+    assert errors[(16, "fromabove")] == pytest.approx(0.25, abs=1e-6)
+    assert errors[(16, "frombelow")] == pytest.approx(-1.5, abs=1e-6)
+    assert errors[(31, "frombelow")] == pytest.approx(1.7, abs=1e-6)
+    assert len(errors) == 6
+
+
+def test_settle_error_takes_the_largest_of_either_side_and_sign():
+    for steps in ([(-1.9, 0.2), (0, 0), (0, 0)], [(0, 0), (0, 0), (0.2, 1.9)], [(0, 0), (0.3, -1.9), (0, 0)]):
+        first, second = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], steps)
+        assert slice_bench.slice_figures(first, second, ZERO)["settle"] == pytest.approx(1.9, abs=1e-6)
+
+
+def test_settle_error_needs_the_steady_threshold_and_both_sides():
+    for key in ("untrimmedm", "fromaboveb", "frombelowa"):
+        first, _ = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], QUIET)
+        del first[key]
+        with pytest.raises(measure.MeasureError):
+            slice_bench.settle_errors(first)
+
+
+def test_preamp_gain_from_two_operating_points():
+    first, _ = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], QUIET, gains=(3.7, 4.2, 2.0))
+    gains = slice_bench.preamp_gains(first)
+    assert gains == pytest.approx({1: 3.7, 16: 4.2, 31: 2.0}, abs=1e-6)
+
+
+def test_preamp_gain_refuses_a_missing_or_reversed_input():
+    first, _ = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], QUIET)
+    del first["gain_in_abovem"]
     with pytest.raises(measure.MeasureError):
-        slice_bench.slice_figures(first, second, {"a": 0, "m": 0, "b": 0})
-    first, second = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], {})
+        slice_bench.preamp_gains(first)
+    first, _ = slice_thresholds([0, 0, 0], [0, 0, 0], [0, 0, 0], QUIET)
+    first["gain_in_aboveb"], first["gain_in_belowb"] = first["gain_in_belowb"], first["gain_in_aboveb"]
     with pytest.raises(measure.MeasureError):
-        slice_bench.slice_figures(first, second, {"a": 0, "m": 0, "b": 0})
+        slice_bench.preamp_gains(first)
 
 
 def test_bisection_at_the_end_of_its_window_fails():
@@ -355,25 +387,43 @@ def test_bisection_at_the_end_of_its_window_fails():
         slice_bench.on_edge(phase, "", "untrimmeda", 0.7213)
 
 
+def test_bisection_failure_names_the_sample_and_tap():
+    phase = {"steps": 8}
+    with pytest.raises(measure.MeasureError, match="sample 7, T31"):
+        slice_bench.on_edge(phase, "window_fromaboveb = 1.27 1.29\n", "fromaboveb", 1.27001, "sample 7, T31")
+
+
 def test_probe_finds_the_calibration_switch_by_its_nets(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt slice VIN VTAP CAL VDD VSS\n"
-                       "Xtg_cal_n plate_n en_cal VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n"
-                       "X59 VTAP dis_cal plate_n VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35\n"
-                       "Xtg_ref_n plate_p en_ref VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15\n"
+                       "Xtg_cal_n gate_p en_cal VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+                       "X59 VTAP en_cal_b gate_p VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35\n"
+                       "Xtg_ref_n gate_n VDD VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+                       "Xtg_vin_n gate_p en_vin VIN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
                        ".ends\n")
     text = slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path}).read_text()
-    assert "Xtg_cal_n plate_n en_cal vtap_probe VSS" in text
-    assert "X59 vtap_probe dis_cal plate_n VDD" in text
-    assert "Xtg_ref_n plate_p en_ref VTAP VSS" in text
+    assert "Xtg_cal_n gate_p en_cal vtap_probe VSS" in text
+    assert "X59 vtap_probe en_cal_b gate_p VDD" in text
+    assert "Xtg_ref_n gate_n VDD VTAP VSS" in text
+    assert "Xtg_vin_n gate_p en_vin VIN VSS" in text
     assert "Vprobe vtap_shift VTAP dc 0" in text
 
 
 def test_probe_refuses_a_slice_without_a_calibration_switch(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt slice VIN VTAP VDD VSS\nXa plate_p en_ref VTAP VSS nfet w=1 l=0.15\n.ends\n")
+    netlist.write_text(".subckt slice VIN VTAP VDD VSS\nXa gate_n VDD VTAP VSS nfet w=1 l=0.15\n.ends\n")
     with pytest.raises(measure.MeasureError):
         slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path})
     netlist.write_text("* no slice here\n")
+    with pytest.raises(measure.MeasureError):
+        slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path})
+
+
+def test_probe_refuses_a_switch_that_reaches_two_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt slice VIN VTAP VDD VSS\n"
+                       "Xtg_cal_n gate_p en_cal VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15\n"
+                       "Xtg_cal_p gate_n en_cal_b VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35\n"
+                       ".ends\n")
     with pytest.raises(measure.MeasureError):
         slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path})
