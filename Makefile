@@ -24,7 +24,7 @@ lint:
 	verilator --lint-only -Wall --top-module latchtree_logic $(RTL)
 	yosys -q -p 'read_slang $(RTL); synth -top latchtree_logic; check -assert'
 
-sim: build
+sim: build layout
 	signoff sim signoff/latchtree.toml adc --corner tt
 	$(PYTHON) scripts/plot_transfer.py $(BUILD)/signoff/latchtree.sim.adc/spec/adc/tt $(BUILD)/transfer_tt.png
 
@@ -72,9 +72,9 @@ layout-png: layout
 
 # Each block's shortest bench at the crossed corners, outside CI; doc/crossings.rst records them
 CROSSED_CORNERS := ss ff_low_hot ss_rc_low ff_rc_high
-CROSSED_BENCHES := ladder clkbuf encoder slice
+CROSSED_BENCHES := ladder clkbuf encoder bias slice
 
-crossings: build
+crossings: build layout
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
 	@# one bench's corners run in turn, because two runs of one bench share an out folder

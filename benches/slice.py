@@ -14,17 +14,18 @@ VVP = ROOT / "build" / "cosim" / "latchtree_cosim.vvp"
 
 SLICES = {"a": 1, "m": 16, "b": 31}  # bench name and ladder tap
 VIN_SHARE = ("3.1k", "16f")         # one slice's share of a 100 ohm source and its pad
-CAL_SWITCH_GATES = {"en_cal", "en_cal_b", "dis_cal"}   # gate nets of the switch that feeds the tap in calibration
+CAL_SWITCH_GATES = {"en_cal", "en_cal_b"}   # gate nets of the switch that feeds the tap in calibration
 
 # IDLE LOADS
-# The 28 slices that are not simulated, from one schematic slice at tt, 1.8 V, 27 C in a short
-# deck: 17.9 fC drawn from CK on a rising edge, and the bias lines' capacitance at 100 MHz with
-# VIN and VTAP at 1.0 V, 95 fF on VBN, 2.8 fF (CK low) and 5.6 fF (CK high) on VBS, 7.4 fF on VCAS.
+# The 28 slices that are not simulated, from one schematic slice at tt, 1.8 V, 27 C in short
+# decks: 15 fF of charge over VDD drawn from CK on a rising edge, and the bias lines'
+# capacitance at 30 MHz with VIN and VTAP at 1.0 V, 95 fF on VBN, 22 fF (CK low) and 23 fF
+# (CK high) on VBS, 12 fF on VCAS.
 IDLE_SLICES = 28
-IDLE_CK_LOAD = 10e-15
+IDLE_CK_LOAD = 15e-15
 IDLE_VBN_LOAD = 95e-15
-IDLE_VBS_LOAD = 4.2e-15
-IDLE_VCAS_LOAD = 7.4e-15
+IDLE_VBS_LOAD = 23e-15
+IDLE_VCAS_LOAD = 12e-15
 
 # CYCLES
 SETTLE_CYCLES = 2

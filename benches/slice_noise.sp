@@ -10,20 +10,19 @@ slice comparator input-referred noise
 Vdd vdd 0 {vdd}
 Xbias vbn vbs vcas vdd 0 bias
 
-* PREAMPLIFIER AS IN THE SLICE
-Vcm cm 0 {vcm}
-Vdiff diff 0 dc 0 ac 1
-Egate_p gate_p cm diff 0 0.5
-Egate_n gate_n cm diff 0 -0.5
-Xpre_in_p cas_p gate_p ptail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-Xpre_in_n cas_n gate_n ptail 0 sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
-Xpre_cas_p pre_n vcas cas_p 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-Xpre_cas_n pre_p vcas cas_n 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-Xpre_load_p vdd pre_p 0 sky130_fd_pr__res_high_po w=1.41 l=40
-Xpre_load_n vdd pre_n 0 sky130_fd_pr__res_high_po w=1.41 l=40
-Xpre_tail ptail vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* PREAMPLIFIER: THE SLICE ITSELF IN RESET
+* CK low holds the StrongARM in reset, so the slice's preamplifier is at its own operating
+* point with the StrongARM's gates as its load.
+Vzero zero 0 0
+Vtap tap 0 {vcm}
+Vin vin 0 dc {vcm} ac 1
+Xslice vin tap vbn vbs vcas zero zero zero zero zero zero zero zero zero zero q qb vdd 0 slice
+Cq q 0 10f
+Cqb qb 0 10f
 
-* STRONGARM IN EVALUATION AS IN THE SLICE
+* STRONGARM IN EVALUATION
+* A copy of the slice's StrongARM pair and tail, because the clocked comparator has no
+* operating point in evaluation.
 * Its gates sit at the preamplifier's output common mode and its drains at a point early in
 * the integration.
 Vsa_cm sa_cm 0 {sa_cm}
@@ -34,17 +33,17 @@ Vdrain_p int_p 0 {vint}
 Vdrain_n int_n 0 {vint}
 Hout_p out_p 0 Vdrain_p 1
 Hout_n out_n 0 Vdrain_n 1
-Xsa_in_p int_p sa_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa_in_n int_n sa_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa_tail tail vbs tail_switch 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsa_switch tail_switch vdd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsa_in_p int_p sa_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xsa_in_n int_n sa_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xsa_switch tail vdd tail_switch 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa_tail tail_switch vbs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The preamplifier's density is read at 100 MHz, above its flicker corner and below its pole,
 * and the StrongARM's at 1 GHz.
 .control
 ac lin 1 1e6 1e6
-let preamp_gain = mag(v(pre_p) - v(pre_n))
-noise v(pre_p,pre_n) vdiff dec 20 1e6 1e10
+let preamp_gain = mag(v(xslice.pre_p) - v(xslice.pre_n))
+noise v(xslice.pre_p,xslice.pre_n) vin dec 20 1e6 1e10
 noise v(out_p,out_n) vsa_diff dec 20 1e6 1e10
 let preamp_density = noise1.inoise_spectrum[40]
 let strongarm_density = noise3.inoise_spectrum[60]

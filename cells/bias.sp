@@ -9,7 +9,7 @@ Xvbn_decouple VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF holds VBN a
 * CASCODE LINE
 Xvcas_res VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=20  ; 20 kohm, VCAS about 0.1 V under VDD
 Xvcas_sink VCAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; a quarter of the bias current
-Xvcas_decouple VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; 4 pF holds VCAS within 2 mV against 62 cascodes
+Xvcas_decouple VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=12 ad=29 as=29 pd=200.58 ps=200.58  ; 10 pF, VCAS bounce is most of the kick that reaches VIN
 
 * STRONGARM TAILS
 * The loop holds the sense device's Vgs across Xvt_ref_res, so the StrongARM current is about

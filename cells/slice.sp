@@ -46,13 +46,13 @@ Xpre_tail ptail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=
 Xsa_in_p int_p pre_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; its gate charge kicks the preamplifier outputs, so kept small
 Xsa_in_n int_n pre_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; its gate charge kicks the preamplifier outputs, so kept small
 Xsa_switch tail CK tail_switch VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; evaluates while CK is high, few mV drop
-Xsa_tail tail_switch VBS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; eight times the VBS diode, decides in 1.1 ns at ss with full banks
+Xsa_tail tail_switch VBS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32  ; sixteen times the VBS diode, sets the overdrive and so the trim range
 
 * LATCH
-Xcross_np latch_p latch_n int_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
-Xcross_nn latch_n latch_p int_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
-Xcross_pp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
-Xcross_pn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; regeneration
+Xcross_np latch_p latch_n int_p VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, regeneration
+Xcross_nn latch_n latch_p int_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, regeneration
+Xcross_pp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, regeneration
+Xcross_pn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, regeneration
 
 * RESET
 Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
@@ -61,10 +61,10 @@ Xreset_lp latch_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 Xreset_ln latch_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
 
 * INTEGRATING NODE BALLAST
-* Three units' worth of fixed MOS capacitance on each node, so the trim unit is a smaller share
+* Nine units' worth of fixed MOS capacitance on each node, so the trim unit is a smaller share
 * of the node and the law stays near linear out to code 15.
-Xballast_p VSS int_p VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  ; three unit capacitors
-Xballast_n VSS int_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  ; three unit capacitors
+Xballast_p VSS int_p VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 nf=9 ad=1.095 as=1.095 pd=9.3 ps=9.3  ; nine unit capacitors
+Xballast_n VSS int_n VSS VSS sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 nf=9 ad=1.095 as=1.095 pd=9.3 ps=9.3  ; nine unit capacitors
 
 * TRIM WORD INVERTERS
 Xtrim_p0_inv_n trim_p0_b TP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; static, minimum

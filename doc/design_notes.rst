@@ -4,6 +4,76 @@ Design notes
 Each entry is a failure met while the blocks were designed, with its cause and the fix.
 Figures are from schematic simulations at the corner named.
 
+Preamplifier front end
+----------------------
+
+The slice now has a static calibration mux, a cascoded preamplifier and the StrongARM behind
+it. The sections after this one record the sampled front end that it replaced. Unless a run
+is named, the figures below come from design decks outside the repository on the schematic,
+one slice with its own bias cell, VIN behind 3.1 kohm and 16 fF, run on 2026-12-23 and 24.
+
+* With the preamplifier's tail and its bias diode at l=0.5 the tail left saturation at T1
+  and the current rose 55 % from T1 to T31, so the gain followed the tap. At l=1 and four
+  times the current density of the diode the current moves 10 % along the ladder, the gain
+  is 3.5 to 4.0 at tt, ss and ff, and the tail keeps 125 mV at T1 at ss, -20 C.
+* Mux gates against VIN's load and the spread of the gate's time constant along the ladder
+  (ss, -20 C, tt for the load, with the 8 um2 pair): nfet/pfet widths 1/4 um gave 64 fF and
+  a spread of 278 ps, 2/10 um 95 fF and 145 ps, 3/14 um 116 fF and 113 ps. Moving the
+  always-off gate of gate_n from VIN to VTAP took 10 fF off VIN (106 fF). The pair's gate
+  alone loads VIN with about 40 fF, so 48 fF a slice and a spread of 100 ps cannot both be
+  met with an 8 um2 pair, and the 16 um2 pair that the sigma needs makes both worse
+  (137 fF extracted, 128 ps). We kept the 3/14 um gates.
+* Hysteresis: a slow ramp up and down at T16 flipped the decision at +0.72 and -0.74 mV at
+  ss and +1.48 and -1.24 mV at ff. Saved latch nodes showed the CK kick landing 7 mV higher on
+  the latch node that had fallen in the cycle before, because a NAND input on the top nfet
+  of the SR latch has a gate capacitance that follows the stored state. This memory also made
+  the slice bench's bisections wander (trim steps of 0.06 and 2.06 mV at one tap). Buffering
+  the latch nodes into a NOR latch removed it but added 0.5 ns at ss (t_valid 3.38 ns). The
+  NAND now takes each latch node on its bottom nfet, whose source is VSS, and the flips lie at
+  +-0.23 mV, the ramp's step, at tt, ss and ff.
+* Shared VBS: with the current source above the clock switch, 31 tails pulled VBS down at
+  every CK edge through the sources' gate capacitance. The delay bench at ss, -20 C read a
+  comparator delay of 2.0 ns and t_valid 3.30 ns, where one slice on its own bias decided in
+  0.8 ns. With the clock switch on top, so that the source's own source stays at VSS, and
+  3 pF on VBS, the delay bench read 0.71 ns and 1.94 ns.
+* Kick on VIN: the StrongARM pulls both preamplifier outputs down by 120 to 280 mV when CK
+  rises. With 0.15 um cascodes 7 % of that reached the cascode nodes and the delay bench read
+  0.64 mV on VIN at ff. Cascodes of 0.5 um pass about 1 %, and VCAS carries 4 pF.
+* Tap decoupling: halving it to 1 pF a tap raised the delay bench's kick at ff from 0.24 to
+  0.64 mV (a slice of the earlier sizes), so the ladder keeps 2 pF a tap.
+* Untrimmed offset: the preamplifier alone (24 seeds, DC) gives 2.47 mV with an 8 um2 pair
+  and 1.79 mV at 16 um2. The StrongARM referred to its own input gives 11 mV (16 seeds,
+  ramp): about 7.6 mV from its pair, 5.3 mV from the latch and 3.7 mV from the resets. A
+  latch of four times the area took it to 10.2 mV, and behind a gain of 3.7 the StrongARM
+  is still the larger share. More gain lowers the sigma but shrinks the trim range at VIN
+  by the same factor, which moves trim_range_covers the wrong way.
+
+Trim step over the corners
+--------------------------
+
+The trim step at VIN is the StrongARM's step divided by the preamplifier's gain. The gain
+is flat over the corners, but the StrongARM's step grows about two times from ss, -20 C to
+ff, 100 C, which is wider than the window of 1.0 to 2.2 mV with a range of 14.4 mV allows.
+The figures are the first step at T16 read from slow ramps (0.25 mV resolution).
+
+* Attempt 1: VBS from a resistor of the loads' type into a diode. The StrongARM current
+  rises 1.9 times from ss to ff, and the step read 1.5, 2.0 and 3.25 mV at ss, tt and ff.
+* Attempt 2: a loop that holds a Vgs across a resistor. With a pfet mirror on top of the
+  follower it had no headroom at 1.62 V (its reference sat at 0.31 V at ss). Started through
+  a resistor instead, its current moves only 1.3 times from ss to ff, but a forced VBS sweep
+  showed why that is not enough: at low current the step floors near 1.25 mV (ss) and
+  1.75 mV (ff), the ratio of kT/q between -20 and 100 C, and to hold 1.5 to 2.0 mV the
+  StrongARM current must fall about five times from ss to ff. A threshold-referenced
+  current with a diffusion resistor of positive temperature coefficient moved by 0.93 times.
+* Attempt 3: a pfet ballast on the integrating nodes, which inverts only where the node
+  falls more than |Vtp|, so mostly at ff. It lowered the steps at both corners alike
+  (1.0 and 2.0 mV).
+* Kept: the resistor-started loop, a 16 um tail source behind an 8 um clock switch, nine
+  units of ballast and a latch of 0.6 um2 devices. The range at ss grew from 16.6 to 21 mV
+  for a step at ff of 3.5 mV (schematic), which holds trim_range_covers and residual_offset
+  and leaves the step above 2.2 mV at ff.
+
+
 Slice
 -----
 

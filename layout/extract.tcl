@@ -6,8 +6,12 @@ cd build/layout/extract
 # not come back from the GDS.
 addpath ../cells
 load ../slice
+# Extracted flat. Across the boundary of the load resistor cell, the hierarchical extraction
+# took 0.3 fF off pre_n and nothing off pre_p, which are drawn alike.
+cellname rename slice slice_drawn
+flatten slice
+load slice
 select top cell
-expand
 extract do local
 extract no resistance
 extract all

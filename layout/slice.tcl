@@ -33,17 +33,17 @@ set devices {
     sa_in_p         nfet_01v8_lvt  4     0.2   2
     sa_in_n         nfet_01v8_lvt  4     0.2   2
     sa_switch       nfet_01v8      8     0.15  1
-    sa_tail         nfet_01v8      8     0.15  1
-    cross_np        nfet_01v8_lvt  1     0.15  1
-    cross_nn        nfet_01v8_lvt  1     0.15  1
-    cross_pp        pfet_01v8      1     0.15  1
-    cross_pn        pfet_01v8      1     0.15  1
+    sa_tail         nfet_01v8      16    0.15  2
+    cross_np        nfet_01v8_lvt  2     0.3   1
+    cross_nn        nfet_01v8_lvt  2     0.3   1
+    cross_pp        pfet_01v8      2     0.3   1
+    cross_pn        pfet_01v8      2     0.3   1
     reset_ip        pfet_01v8      1     0.15  1
     reset_in        pfet_01v8      1     0.15  1
     reset_lp        pfet_01v8      1     0.15  1
     reset_ln        pfet_01v8      1     0.15  1
-    ballast_p       nfet_01v8      1.26  0.15  1
-    ballast_n       nfet_01v8      1.26  0.15  1
+    ballast_p       nfet_01v8      3.78  0.15  9
+    ballast_n       nfet_01v8      3.78  0.15  9
     trim_p0_inv_n   nfet_01v8      0.42  0.15  1
     trim_p0_inv_p   pfet_01v8      0.42  0.15  1
     trim_p1_inv_n   nfet_01v8      0.42  0.15  1
@@ -628,24 +628,36 @@ set mx 1
 set oy [expr {$load_y - 19.13}]
 
 # STRONGARM TAIL
-# Source and switch, one 8 um finger each across the axis, the switch next to the tail node, in
-# one diffusion that butts the substrate tie. The tie is the VSS rail of the upper half.
+# The source's two fingers and the switch, 8 um across the axis, in one diffusion above the
+# substrate tie, which is the VSS rail of the upper half: tail_switch at both ends of the
+# source, VSS between its fingers, and the switch next to the tail node.
 foreach {x0 x1} {-13.5 -4.4 -4 4 4.4 13.5} {tap p $x0 25.05 $x1 25.46}
 rect locali -4.6 25.09 4.6 25.42
-set sa [strip nmos y 25.46 -4 8 0.15 {VSS:0.3 VBS ts CK tail}]
-set sa_top [expr {25.46 + 0.3 + 2 * 0.15 + 2 * 0.29}]
-rect locali -4.02 25.35 4.02 [lindex $sa 0]
+set sa [strip nmos y 25.73 -4 8 0.15 {ts VBS VSS VBS ts CK tail}]
+set sa_top [expr {25.73 + 4 * 0.29 + 3 * 0.15}]
+foreach x {-3.0 3.0} {
+    mcon $x 25.25
+    mcon $x [lindex $sa 2]
+    rect m1 [expr {$x - 0.115}] 25.25 [expr {$x + 0.115}] [lindex $sa 2]
+}
 stack 3.0 25.25 0.35
-gate_end -4.6 [lindex $sa 3] 0.15
-stack -4.6 [lindex $sa 3] -0.35 2
-set ck_y [expr {[lindex $sa 3] - 0.35}]
+foreach x {-2.2 2.2} {
+    foreach k {0 4} {mcon $x [lindex $sa $k]}
+    rect m1 [expr {$x - 0.115}] [lindex $sa 0] [expr {$x + 0.115}] [lindex $sa 4]
+}
+gate_end -4.6 [lindex $sa 5] 0.15
+# the clock line drops below the Q and QB crossings
+stack -4.6 [lindex $sa 5] -1.3 2
+set ck_y [expr {[lindex $sa 5] - 1.3}]
 # carried on past the axis, so that it crosses pre_n as it crosses pre_p
 rect m2 -4.74 [expr {$ck_y - 0.14}] 2.3 [expr {$ck_y + 0.14}]
 via2 0 $ck_y
-gate_end 4.6 [lindex $sa 1] 0.15
-stack 4.6 [lindex $sa 1] -0.35
-name tail_switch locali 2.6 [lindex $sa 2]
-name tail locali 2 [lindex $sa 4]
+# both source gates on one contact between them
+rect poly 4.1 [expr {[lindex $sa 1] - 0.075}] 4.765 [expr {[lindex $sa 3] + 0.075}]
+pcon 4.6 [lindex $sa 2] h
+stack 4.6 [lindex $sa 2] -0.35
+name tail_switch locali 2.6 [lindex $sa 4]
+name tail locali 2 [lindex $sa 6]
 
 # STRONGARM PAIR
 # Fingers 2 um along the axis, A A B B about the middle tail column; gates taken below, tails
@@ -661,8 +673,8 @@ foreach mx {1 -1} {
     rect m1 -1.715 24.485 -1.485 $bar_y
     # drains joined above the pair and up to the latch source
     rect locali -0.575 $pair_top -0.405 [expr {$pair_top + 0.37}]
-    rect locali -0.965 [expr {$pair_top + 0.2}] -0.405 [expr {$pair_top + 0.37}]
-    rect locali -0.965 [expr {$pair_top + 0.2}] -0.795 [expr {$pair_top + 1.0}]
+    rect locali -1.19 [expr {$pair_top + 0.2}] -0.405 [expr {$pair_top + 0.37}]
+    rect locali -1.19 [expr {$pair_top + 0.2}] -1.02 [expr {$pair_top + 1.0}]
     name int_p locali -0.49 [expr {$pair_y + 1}]
 }
 set mx 1
@@ -670,37 +682,42 @@ set tail_y [expr {$pair_y + 0.4}]
 foreach x {-0.98 0 0.98} {mcon $x $tail_y}
 rect m1 -1.095 [expr {$tail_y - 0.115}] 1.095 [expr {$tail_y + 0.115}]
 foreach x {-0.98 0 0.98} {
-    mcon $x [lindex $sa 4]
-    rect m1 [expr {$x - 0.115}] [lindex $sa 4] [expr {$x + 0.115}] $tail_y
+    mcon $x [lindex $sa 6]
+    rect m1 [expr {$x - 0.115}] [lindex $sa 6] [expr {$x + 0.115}] $tail_y
 }
 
 # LATCH AND RESETS
 # The nfets sit on the pair's axis, each under its pfet on one gate line; the two latch resets
-# share the VDD column on the axis.
+# share the VDD column on the axis. The resets are half as wide as the cross-coupled pfets,
+# so their diffusion steps down beside the drain column, a poly spacing clear of the reset
+# gate's end.
 set latch_y [expr {$pair_top + 0.9}]
-set platch_y [expr {$latch_y + 1.85}]
-set gap_y [expr {$latch_y + 1.425}]
-strip pmos x -1.025 $platch_y 1 0.15 {VDD latch_n latch_p CK VDD CK latch_n latch_p VDD}
+set platch_y [expr {$latch_y + 2.85}]
+set gap_y [expr {$latch_y + 2.425}]
+strip pmos x -0.37 $platch_y 1 0.15 {-:0.075 CK VDD CK -:0.075}
 rect poly -0.295 [expr {$platch_y + 1.13}] 0.295 [expr {$platch_y + 1.28}]
 pcon 0 [expr {$platch_y + 1.35}] h
-foreach x {-0.88 0 0.88} {mcon $x [expr {$platch_y + 0.5}]}
+foreach x {-1.105 0 1.105} {mcon $x [expr {$platch_y + 0.5}]}
 rect m1 -1.73 [expr {$platch_y + 0.385}] 1.73 [expr {$platch_y + 0.615}]
 name VDD m1 -1.2 [expr {$platch_y + 0.5}]
 foreach mx {1 -1} {
-    strip nmoslvt x -1.025 $latch_y 1 0.15 [list [nm int_p] [nm latch_n] [nm latch_p]]
-    rect poly -0.735 [expr {$latch_y + 1.13}] -0.585 [expr {$platch_y - 0.13}]
-    rect poly -1.095 [expr {$gap_y - 0.165}] -0.585 [expr {$gap_y + 0.165}]
-    pcon -0.96 $gap_y
-    rect locali -0.525 [expr {$latch_y + 0.98}] -0.355 [expr {$platch_y + 0.02}]
-    name latch_p locali -0.44 [expr {$latch_y + 0.5}]
+    strip pmos x -1.25 $platch_y 2 0.3 [list VDD [nm latch_n] [nm latch_p]]
+    strip nmoslvt x -1.25 $latch_y 2 0.3 [list [nm int_p] [nm latch_n] [nm latch_p]]
+    rect poly -0.96 [expr {$latch_y + 2.13}] -0.66 [expr {$platch_y - 0.13}]
+    rect poly -1.245 [expr {$gap_y - 0.165}] -0.66 [expr {$gap_y + 0.165}]
+    pcon -1.11 $gap_y
+    rect locali -0.6 [expr {$latch_y + 1.98}] -0.43 [expr {$platch_y + 0.02}]
+    name latch_p locali -0.515 [expr {$latch_y + 1}]
     set y [expr {$mx > 0 ? $gap_y + 0.22 : $gap_y - 0.22}]
-    mcon -0.44 $y
-    rect m1 -0.555 [expr {$y - 0.115}] 1.075 [expr {$y + 0.115}]
-    rect m1 0.845 [expr {min($y, $gap_y) - 0.115}] 1.075 [expr {max($y, $gap_y) + 0.115}]
-    mcon 0.96 $gap_y
+    mcon -0.515 $y
+    rect m1 -0.63 [expr {$y - 0.115}] 1.225 [expr {$y + 0.115}]
+    rect m1 0.995 [expr {min($y, $gap_y) - 0.115}] 1.225 [expr {max($y, $gap_y) + 0.115}]
+    mcon 1.11 $gap_y
 
-    # reset of the integrating node, which also takes the ballast from above
+    # reset of the integrating node, which also takes the ballast from above; its VDD column
+    # runs on into the latch pfet's
     strip pmos x -2.2 $platch_y 1 0.15 [list [nm int_p] CK VDD]
+    rect pdiff -1.47 $platch_y -1.25 [expr {$platch_y + 1}]
     set ballast_y [expr {$platch_y + 0.5}]
     mcon -2.055 $ballast_y
     rect m1 -2.17 30.6 -1.94 $ballast_y
@@ -710,11 +727,11 @@ foreach mx {1 -1} {
     mcon -1.615 [expr {$platch_y + 0.5}]
 
     # int_p from the switch rows, and the latch output out to its SR gate
-    mcon -0.88 30.6
-    set exit_y [expr {$latch_y + 0.7}]
-    mcon -0.44 [expr {$latch_y + 0.3}]
-    rect m1 -0.555 [expr {$latch_y + 0.3}] -0.325 $exit_y
-    via1 -0.44 $exit_y
+    mcon -1.105 30.6
+    set exit_y [expr {$latch_y + 0.5}]
+    mcon -0.515 [expr {$latch_y + 0.3}]
+    rect m1 -0.63 [expr {$latch_y + 0.3}] -0.4 $exit_y
+    via1 -0.515 $exit_y
 }
 set mx 1
 rect m2 -1.965 [expr {$platch_y + 1.66}] 1.965 [expr {$platch_y + 1.94}]
@@ -794,6 +811,9 @@ set pb_y 32.15
 set cv_y 32.7
 set cap_y 33.0
 set cb_y 33.8
+set bv_y 34.3
+set bal_y 34.6
+set bb_y 35.4
 set nand_x -6.3
 set inv_x {-13.1 -11.965 -10.39 -7.935}
 set tp_y {25.85 26.3 26.75 27.2}
@@ -862,7 +882,7 @@ foreach mx {1 -1} {
         name trim_p$k m1 $tx $t_y
     }
     # int_p along the switch rows to the reset
-    rect m1 -12.515 [expr {$p_y - 0.115}] -0.765 [expr {$p_y + 0.115}]
+    rect m1 -12.515 [expr {$p_y - 0.115}] -0.99 [expr {$p_y + 0.115}]
     name int_p m1 -3 $p_y
 
     # switch wells, joined to the latch's well
@@ -873,7 +893,7 @@ foreach mx {1 -1} {
     nand $nand_x [nm QB] [nm latch_p] [nm Q] [nm sr_q_x] 1 1
 
     # latch output down to it
-    rect m2 -5.435 [expr {$exit_y - 0.14}] -0.44 [expr {$exit_y + 0.14}]
+    rect m2 -5.435 [expr {$exit_y - 0.14}] -0.515 [expr {$exit_y + 0.14}]
     rect m2 -5.435 27.75 -5.155 [expr {$exit_y + 0.14}]
     via1 -5.295 27.75
     mcon -5.295 $pad_y
@@ -888,35 +908,68 @@ foreach mx {1 -1} {
     rect m1 -4.715 $vdd_y -4.485 [expr {$vdd_y + 0.35}]
 
     # CAPACITOR STRIP
-    # Dummy, bits 0 to 3, ballast, dummy; gates contacted above, VSS below.
+    # Dummy, bits 0 to 3, dummy; gates contacted above, VSS below.
     set items {VSS:0.3 D}
-    foreach bit {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 B B B D} {lappend items VSS $bit}
+    foreach bit {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 D} {lappend items VSS $bit}
     lappend items VSS
     set cc [strip nmos x -12.89 $cap_y 0.42 0.15 $items]
     set groups [dict create]
+    set columns {}
     foreach item $items c $cc {
         if {[string match VSS* $item]} {
             rect locali [expr {$c - 0.085}] $cv_y [expr {$c + 0.085}] [expr {$cap_y + 0.02}]
+            lappend columns $c
         } else {
             dict lappend groups $item $c
         }
     }
-    rect locali -13.465 [expr {$cv_y - 0.085}] -3.875 [expr {$cv_y + 0.085}]
+    set strip_end [lindex $cc end]
+    rect locali -13.465 [expr {$cv_y - 0.085}] [expr {$strip_end + 0.085}] [expr {$cv_y + 0.085}]
     foreach g [dict get $groups D] {
         rect poly [expr {$g - 0.075}] $cv_y [expr {$g + 0.075}] $cap_y
         pcon $g $cv_y
         rect locali [expr {$g - 0.305}] [expr {$cv_y - 0.165}] [expr {$g + 0.305}] $cap_y
     }
-    foreach bit {0 1 2 3 B} {
+    foreach bit {0 1 2 3} {
         set gs [dict get $groups $bit]
         rect poly [expr {[lmin $gs] - 0.075}] [expr {$cb_y - 0.075}] [expr {[lmax $gs] + 0.075}] [expr {$cb_y + 0.075}]
         foreach g $gs {rect poly [expr {$g - 0.075}] [expr {$cap_y + 0.42}] [expr {$g + 0.075}] $cb_y}
     }
+
+    # BALLAST STRIP
+    # Nine units between dummies above the inner end of the capacitor strip; VSS below, taken
+    # down to the capacitor strip's last three VSS columns, gates contacted above.
+    set items {VSS D}
+    foreach k {1 2 3 4 5 6 7 8 9} {lappend items VSS B}
+    lappend items VSS D VSS
+    set bc [strip nmos x -8.92 $bal_y 0.42 0.15 $items]
+    set ballast {}
+    foreach item $items c $bc {
+        switch -- $item {
+            VSS {rect locali [expr {$c - 0.085}] $bv_y [expr {$c + 0.085}] [expr {$bal_y + 0.02}]}
+            D {
+                rect poly [expr {$c - 0.075}] $bv_y [expr {$c + 0.075}] $bal_y
+                pcon $c $bv_y
+                rect locali [expr {$c - 0.305}] [expr {$bv_y - 0.165}] [expr {$c + 0.305}] $bal_y
+            }
+            B {
+                lappend ballast $c
+                rect poly [expr {$c - 0.075}] [expr {$bal_y + 0.42}] [expr {$c + 0.075}] $bb_y
+            }
+        }
+    }
+    rect locali [expr {[lindex $bc 0] - 0.085}] [expr {$bv_y - 0.085}] [expr {[lindex $bc end] + 0.085}] [expr {$bv_y + 0.085}]
+    foreach c [lrange $columns end-2 end] {
+        rect locali [expr {$c - 0.085}] [expr {$cap_y + 0.4}] [expr {$c + 0.085}] $bv_y
+    }
+    rect poly [expr {[lmin $ballast] - 0.075}] [expr {$bb_y - 0.075}] [expr {[lmax $ballast] + 0.075}] [expr {$bb_y + 0.075}]
+
     # ballast gates to the integrating node at the reset's column
-    pcon -5.035 $cb_y
-    mcon -5.035 $cb_y
-    rect m1 -5.15 $ballast_y -4.92 $cb_y
-    rect m1 -5.15 [expr {$ballast_y - 0.115}] -1.94 [expr {$ballast_y + 0.115}]
+    set bx [lindex $ballast end]
+    pcon $bx $bb_y
+    mcon $bx $bb_y
+    rect m1 [expr {$bx - 0.115}] $ballast_y [expr {$bx + 0.115}] $bb_y
+    rect m1 [expr {$bx - 0.115}] [expr {$ballast_y - 0.115}] -1.94 [expr {$ballast_y + 0.115}]
     name int_p m1 -3 $ballast_y
 
     # VSS of the strip and the logic, down the outer edge to the tap row. A tie butts the
