@@ -11,9 +11,9 @@ XCLKBUF CLK CK CKL VDD VSS clkbuf
 
 * COLUMN LOAD
 * CK runs 370 um along the 31 slices on metal 3, 2 um wide: estimated 10 ohm and 80 fF, split
-* into one section per slice. A slice's schematic draws 14.2 fF (ss, -20 C) to 16.0 fF (ff, 100 C)
-* of CK charge over VDD on an edge, and 18 fF leaves room for its inner wiring.
-.param ck_slice=18f
+* into one section per slice. A slice's schematic draws 23 fF (ss, -20 C) of CK charge over VDD
+* on an edge, and 25 fF leaves room for its inner wiring.
+.param ck_slice=25f
 RWCK1 CK ck_1 {10/31}
 CWCK1 ck_1 0 {80f/31}
 CSLICECK1 ck_1 0 {ck_slice}

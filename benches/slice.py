@@ -18,11 +18,11 @@ CAL_SWITCH_GATES = {"en_cal", "en_cal_b"}   # gate nets of the switch that feeds
 
 # IDLE LOADS
 # The 28 slices that are not simulated, from one schematic slice at tt, 1.8 V, 27 C in short
-# decks: 15 fF of charge over VDD drawn from CK on a rising edge, and the bias lines'
+# decks: 23 fF of charge over VDD drawn from CK on a rising edge, and the bias lines'
 # capacitance at 30 MHz with VIN and VTAP at 1.0 V, 95 fF on VBN, 22 fF (CK low) and 23 fF
 # (CK high) on VBS, 12 fF on VCAS.
 IDLE_SLICES = 28
-IDLE_CK_LOAD = 15e-15
+IDLE_CK_LOAD = 23e-15
 IDLE_VBN_LOAD = 95e-15
 IDLE_VBS_LOAD = 23e-15
 IDLE_VCAS_LOAD = 12e-15

@@ -9,7 +9,7 @@ Xvbn_decouple VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  ; 0.8 pF holds VBN a
 * CASCODE LINE
 Xvcas_res VDD VCAS VSS sky130_fd_pr__res_high_po w=0.35 l=20  ; 20 kohm, VCAS about 0.1 V under VDD
 Xvcas_sink VCAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; a quarter of the bias current
-Xvcas_decouple VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=12 ad=29 as=29 pd=200.58 ps=200.58  ; 10 pF, VCAS bounce is most of the kick that reaches VIN
+Xvcas_decouple VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58  ; 17 pF, VCAS bounce is most of the kick that reaches VIN
 
 * STRONGARM TAILS
 * The loop holds the sense device's Vgs across Xvt_ref_res, so the StrongARM current is about
@@ -19,7 +19,7 @@ Xvcas_decouple VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=12 ad=29 as=29 p
 Xvt_drive_res VDD vt_drive VSS sky130_fd_pr__res_high_po w=0.35 l=100  ; about 100 kohm, a few uA into the sense device
 Xvt_sense vt_drive vt_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; its Vgs sets the current
 Xvt_follow vt_mirror vt_drive vt_ref VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide lvt for headroom at 1.62 V
-Xvt_ref_res vt_ref VSS VSS sky130_fd_pr__res_high_po w=0.35 l=60  ; about 60 kohm, 11 uA at typical
+Xvt_ref_res vt_ref VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66  ; about 66 kohm, 10 uA at typical
 Xvt_comp vt_drive VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF, dominant pole of the loop
 Xvt_mirror_in vt_mirror vt_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt for headroom at 1.62 V
 Xvbs_source VBS vt_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copies the loop current

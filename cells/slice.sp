@@ -43,8 +43,8 @@ Xpre_tail ptail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=
 * STRONGARM PAIR AND TAIL
 * The clock switch sits above the current source, so the source's own source stays at VSS and
 * only its drain overlap kicks VBS when 31 tails switch at once.
-Xsa_in_p int_p pre_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; its gate charge kicks the preamplifier outputs, so kept small
-Xsa_in_n int_n pre_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  ; its gate charge kicks the preamplifier outputs, so kept small
+Xsa_in_p int_p pre_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; 1.8 um2 for matching at the overdrive that sets the trim step
+Xsa_in_n int_n pre_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  ; 1.8 um2 for matching at the overdrive that sets the trim step
 Xsa_switch tail CK tail_switch VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; evaluates while CK is high, few mV drop
 Xsa_tail tail_switch VBS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32  ; sixteen times the VBS diode, sets the overdrive and so the trim range
 
@@ -55,10 +55,10 @@ Xcross_pp latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0
 Xcross_pn latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, regeneration
 
 * RESET
-Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
-Xreset_in int_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
-Xreset_lp latch_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
-Xreset_ln latch_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; precharge within reset
+Xreset_ip int_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, precharge within reset
+Xreset_in int_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, precharge within reset
+Xreset_lp latch_p CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, precharge within reset
+Xreset_ln latch_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.6 um2 for matching, precharge within reset
 
 * INTEGRATING NODE BALLAST
 * Nine units' worth of fixed MOS capacitance on each node, so the trim unit is a smaller share

@@ -41,12 +41,17 @@ one slice with its own bias cell, VIN behind 3.1 kohm and 16 fF, run on 2026-12-
   0.64 mV on VIN at ff. Cascodes of 0.5 um pass about 1 %, and VCAS carries 4 pF.
 * Tap decoupling: halving it to 1 pF a tap raised the delay bench's kick at ff from 0.24 to
   0.64 mV (a slice of the earlier sizes), so the ladder keeps 2 pF a tap.
-* Untrimmed offset: the preamplifier alone (24 seeds, DC) gives 2.47 mV with an 8 um2 pair
-  and 1.79 mV at 16 um2. The StrongARM referred to its own input gives 11 mV (16 seeds,
-  ramp): about 7.6 mV from its pair, 5.3 mV from the latch and 3.7 mV from the resets. A
-  latch of four times the area took it to 10.2 mV, and behind a gain of 3.7 the StrongARM
-  is still the larger share. More gain lowers the sigma but shrinks the trim range at VIN
-  by the same factor, which moves trim_range_covers the wrong way.
+* Untrimmed offset: the preamplifier alone (24 seeds, DC) gives 2.47 mV with an 8 um2 pair,
+  1.79 mV at 16 um2 and 1.32 mV at 32 um2. The StrongARM referred to its own input gave
+  11 mV (16 seeds, ramp): about 7.6 mV from its pair, 5.3 mV from the latch and 3.7 mV from
+  the resets. Behind a gain of 3.7 it was the larger share, and the slice bench read a
+  worst-tap sigma of 4.8 to 5.0 mV over 12 samples at tt and ss. More gain lowers the sigma
+  but shrinks the trim range at VIN by the same factor, which moves trim_range_covers the
+  wrong way (4.14 mV and 0.80 at tt with 30 % more gain). A latch and resets of four times
+  the area and a StrongARM pair of 1.8 um2 at the same W/L took the StrongARM to 7.6 mV.
+* A 32 um2 preamplifier pair (l=1) gave 3.7 mV at ss, but the slice then settled to 5.9 mV
+  at ss and 2.6 mV at ff one cycle after a 0.3 V step, against 0.9 mV with l=0.5, and the
+  mux spread grew to 193 ps. The pair stays at 16 um2, and offset_sigma is open.
 
 Trim step over the corners
 --------------------------

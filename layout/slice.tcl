@@ -30,18 +30,18 @@ set devices {
     pre_load_p      res_high_po    1.41  40    1
     pre_load_n      res_high_po    1.41  40    1
     pre_tail        nfet_01v8      16    1     1
-    sa_in_p         nfet_01v8_lvt  4     0.2   2
-    sa_in_n         nfet_01v8_lvt  4     0.2   2
+    sa_in_p         nfet_01v8_lvt  6     0.3   2
+    sa_in_n         nfet_01v8_lvt  6     0.3   2
     sa_switch       nfet_01v8      8     0.15  1
     sa_tail         nfet_01v8      16    0.15  2
     cross_np        nfet_01v8_lvt  2     0.3   1
     cross_nn        nfet_01v8_lvt  2     0.3   1
     cross_pp        pfet_01v8      2     0.3   1
     cross_pn        pfet_01v8      2     0.3   1
-    reset_ip        pfet_01v8      1     0.15  1
-    reset_in        pfet_01v8      1     0.15  1
-    reset_lp        pfet_01v8      1     0.15  1
-    reset_ln        pfet_01v8      1     0.15  1
+    reset_ip        pfet_01v8      2     0.3   1
+    reset_in        pfet_01v8      2     0.3   1
+    reset_lp        pfet_01v8      2     0.3   1
+    reset_ln        pfet_01v8      2     0.3   1
     ballast_p       nfet_01v8      3.78  0.15  9
     ballast_n       nfet_01v8      3.78  0.15  9
     trim_p0_inv_n   nfet_01v8      0.42  0.15  1
@@ -327,13 +327,15 @@ name VSS m1 -6 0.255
 
 # PREAMPLIFIER CORE
 # One diffusion, fingers 8 um long across the axis: the tail source's two fingers at the ends,
-# a dummy inside each, and the pair as A B B A with two fingers a letter. The pair's gates are
-# taken at the left end for gate_p and at the right end for gate_n.
-set core [strip nmoslvt y 0.9 -4 8 0.5 {VSS T:nmos:1 ptail:0.45 D ptail A cas_p A ptail B cas_n B ptail
-    B cas_n B ptail A cas_p A ptail D ptail:0.45 T:nmos:1 VSS}]
+# a dummy inside each, and the pair as B A A B with two fingers a letter (A for gate_p). The
+# pair's gates are taken at the left end for gate_p and at the right end for gate_n. gate_n
+# takes the outer fingers, whose pads sit beside the mux wells, and so balances the extra
+# wiring that gate_p carries to its working mux gates.
+set core [strip nmoslvt y 0.9 -4 8 0.5 {VSS T:nmos:1 ptail:0.45 D ptail B cas_n B ptail A cas_p A ptail
+    A cas_p A ptail B cas_n B ptail D ptail:0.45 T:nmos:1 VSS}]
 proc at {k} {global core; return [lindex $core $k]}
-set pair_a {5 7 17 19}
-set pair_b {9 11 13 15}
+set pair_a {9 11 13 15}
+set pair_b {5 7 17 19}
 foreach k $pair_a {gate_end -4.6 [at $k] 0.5}
 foreach k $pair_b {gate_end 4.6 [at $k] 0.5}
 foreach x {-4.6 4.6} net {gate_p gate_n} {
@@ -387,9 +389,9 @@ rect m2 -5.04 [expr {$vcas_y - 0.14}] 5.04 [expr {$vcas_y + 0.14}]
 via2 -3.0 $vcas_y
 
 # cascode sources to the pair's drains
-foreach k {10 14} {mcon -3.6 [at $k]}
-foreach k {6 18} {mcon 3.6 [at $k]}
-rect m1 -3.715 [at 10] -3.485 [lindex $cc 4]
+foreach k {6 18} {mcon -3.6 [at $k]}
+foreach k {10 14} {mcon 3.6 [at $k]}
+rect m1 -3.715 [at 6] -3.485 [lindex $cc 4]
 rect m1 3.485 [at 6] 3.715 [lindex $cc 4]
 name cas_n m1 -3.6 [at 12]
 name cas_p m1 3.6 [at 12]
@@ -660,90 +662,89 @@ name tail_switch locali 2.6 [lindex $sa 4]
 name tail locali 2 [lindex $sa 6]
 
 # STRONGARM PAIR
-# Fingers 2 um along the axis, A A B B about the middle tail column; gates taken below, tails
+# Fingers 3 um along the axis, A A B B about the middle tail column; gates taken below, tails
 # joined above the gates and down to the source on metal 1.
 set bar_y [expr {$sa_top + 0.28}]
 set pair_y [expr {$bar_y + 0.3}]
-set pair_top [expr {$pair_y + 2}]
-strip nmoslvt x -1.125 $pair_y 2 0.2 {tail A int_p A tail B int_n B tail}
+set pair_top [expr {$pair_y + 3}]
+strip nmoslvt x -1.325 $pair_y 3 0.3 {tail A int_p A tail B int_n B tail}
 foreach mx {1 -1} {
     rect poly -1.765 [expr {$bar_y - 0.075}] -0.17 [expr {$pair_y - 0.12}]
     pcon -1.6 $bar_y h
     mcon -1.6 $bar_y
     rect m1 -1.715 24.485 -1.485 $bar_y
     # drains joined above the pair and up to the latch source
-    rect locali -0.575 $pair_top -0.405 [expr {$pair_top + 0.37}]
-    rect locali -1.19 [expr {$pair_top + 0.2}] -0.405 [expr {$pair_top + 0.37}]
-    rect locali -1.19 [expr {$pair_top + 0.2}] -1.02 [expr {$pair_top + 1.0}]
-    name int_p locali -0.49 [expr {$pair_y + 1}]
+    rect locali -0.675 $pair_top -0.505 [expr {$pair_top + 0.37}]
+    rect locali -1.265 [expr {$pair_top + 0.2}] -0.505 [expr {$pair_top + 0.37}]
+    rect locali -1.265 [expr {$pair_top + 0.2}] -1.095 [expr {$pair_top + 1.0}]
+    name int_p locali -0.59 [expr {$pair_y + 1.5}]
 }
 set mx 1
 set tail_y [expr {$pair_y + 0.4}]
-foreach x {-0.98 0 0.98} {mcon $x $tail_y}
-rect m1 -1.095 [expr {$tail_y - 0.115}] 1.095 [expr {$tail_y + 0.115}]
-foreach x {-0.98 0 0.98} {
+foreach x {-1.18 0 1.18} {mcon $x $tail_y}
+rect m1 -1.295 [expr {$tail_y - 0.115}] 1.295 [expr {$tail_y + 0.115}]
+foreach x {-1.18 0 1.18} {
     mcon $x [lindex $sa 6]
     rect m1 [expr {$x - 0.115}] [lindex $sa 6] [expr {$x + 0.115}] $tail_y
 }
 
 # LATCH AND RESETS
-# The nfets sit on the pair's axis, each under its pfet on one gate line; the two latch resets
-# share the VDD column on the axis. The resets are half as wide as the cross-coupled pfets,
-# so their diffusion steps down beside the drain column, a poly spacing clear of the reset
-# gate's end.
+# The nfets sit on the pair's axis, each under its pfet on one gate line. The pfets and the
+# four resets form one diffusion: each integrating node's reset on the outside, the two latch
+# resets on the axis around a shared VDD column. The reset gates are contacted above the row.
 set latch_y [expr {$pair_top + 0.9}]
-set platch_y [expr {$latch_y + 2.85}]
-set gap_y [expr {$latch_y + 2.425}]
-strip pmos x -0.37 $platch_y 1 0.15 {-:0.075 CK VDD CK -:0.075}
-rect poly -0.295 [expr {$platch_y + 1.13}] 0.295 [expr {$platch_y + 1.28}]
-pcon 0 [expr {$platch_y + 1.35}] h
-foreach x {-1.105 0 1.105} {mcon $x [expr {$platch_y + 0.5}]}
-rect m1 -1.73 [expr {$platch_y + 0.385}] 1.73 [expr {$platch_y + 0.615}]
+set platch_y [expr {$latch_y + 2.8}]
+set gap_y [expr {$latch_y + 2.3}]
+set ckc_y [expr {$platch_y + 2.35}]
+set ckl_y [expr {$platch_y + 1.7}]
+strip pmos x -0.735 $platch_y 2 0.3 {latch_p CK VDD CK latch_n}
+rect poly -0.445 [expr {$platch_y + 2.13}] 0.445 [expr {$platch_y + 2.28}]
+pcon 0 $ckc_y h
+foreach x {-1.18 0 1.18} {mcon $x [expr {$platch_y + 0.5}]}
+rect m1 -1.295 [expr {$platch_y + 0.385}] 1.295 [expr {$platch_y + 0.615}]
 name VDD m1 -1.2 [expr {$platch_y + 0.5}]
 foreach mx {1 -1} {
-    strip pmos x -1.25 $platch_y 2 0.3 [list VDD [nm latch_n] [nm latch_p]]
-    strip nmoslvt x -1.25 $latch_y 2 0.3 [list [nm int_p] [nm latch_n] [nm latch_p]]
-    rect poly -0.96 [expr {$latch_y + 2.13}] -0.66 [expr {$platch_y - 0.13}]
-    rect poly -1.245 [expr {$gap_y - 0.165}] -0.66 [expr {$gap_y + 0.165}]
-    pcon -1.11 $gap_y
-    rect locali -0.6 [expr {$latch_y + 1.98}] -0.43 [expr {$platch_y + 0.02}]
-    name latch_p locali -0.515 [expr {$latch_y + 1}]
+    strip pmos x -1.915 $platch_y 2 0.3 [list [nm int_p] CK VDD [nm latch_n] [nm latch_p]]
+    strip nmoslvt x -1.325 $latch_y 2 0.3 [list [nm int_p] [nm latch_n] [nm latch_p]]
+    rect poly -1.035 [expr {$latch_y + 2.13}] -0.735 [expr {$platch_y - 0.13}]
+    rect poly -1.35 [expr {$gap_y - 0.135}] -0.735 [expr {$gap_y + 0.135}]
+    pcon -1.185 $gap_y h
+    rect locali -0.675 [expr {$latch_y + 1.98}] -0.505 [expr {$platch_y + 0.02}]
+    name latch_p locali -0.59 [expr {$latch_y + 1}]
     set y [expr {$mx > 0 ? $gap_y + 0.22 : $gap_y - 0.22}]
-    mcon -0.515 $y
-    rect m1 -0.63 [expr {$y - 0.115}] 1.225 [expr {$y + 0.115}]
-    rect m1 0.995 [expr {min($y, $gap_y) - 0.115}] 1.225 [expr {max($y, $gap_y) + 0.115}]
-    mcon 1.11 $gap_y
+    mcon -0.59 $y
+    rect m1 -0.705 [expr {$y - 0.115}] 1.3 [expr {$y + 0.115}]
+    rect m1 1.07 [expr {min($y, $gap_y) - 0.115}] 1.3 [expr {max($y, $gap_y) + 0.115}]
+    mcon 1.185 $gap_y
 
-    # reset of the integrating node, which also takes the ballast from above; its VDD column
-    # runs on into the latch pfet's
-    strip pmos x -2.2 $platch_y 1 0.15 [list [nm int_p] CK VDD]
-    rect pdiff -1.47 $platch_y -1.25 [expr {$platch_y + 1}]
+    # reset of the integrating node, which also takes the ballast from above
     set ballast_y [expr {$platch_y + 0.5}]
-    mcon -2.055 $ballast_y
-    rect m1 -2.17 30.6 -1.94 $ballast_y
-    rect poly -1.91 [expr {$platch_y + 1.13}] -1.76 [expr {$platch_y + 1.45}]
-    pcon -1.835 [expr {$platch_y + 1.45}]
-    stack -1.835 [expr {$platch_y + 1.45}] 0.35 2
-    mcon -1.615 [expr {$platch_y + 0.5}]
+    mcon -1.77 $ballast_y
+    rect m1 -1.885 30.6 -1.655 $ballast_y
+    rect poly -1.625 [expr {$platch_y + 2}] -1.325 $ckc_y
+    pcon -1.475 $ckc_y
+    mcon -1.475 $ckc_y
+    rect m1 -1.59 $ckl_y -1.36 $ckc_y
+    via1 -1.475 $ckl_y
 
-    # int_p from the switch rows, and the latch output out to its SR gate
-    mcon -1.105 30.6
-    set exit_y [expr {$latch_y + 0.5}]
-    mcon -0.515 [expr {$latch_y + 0.3}]
-    rect m1 -0.63 [expr {$latch_y + 0.3}] -0.4 $exit_y
-    via1 -0.515 $exit_y
+    # int_p from the switch rows onto the pair's drain, and the latch output out to its SR gate
+    mcon -0.59 30.6
+    set exit_y 31.32    ;# under the VDD line of the switch wells
+    mcon -0.59 [expr {$latch_y + 0.3}]
+    rect m1 -0.705 $exit_y -0.475 [expr {$latch_y + 0.3}]
+    via1 -0.59 $exit_y
 }
 set mx 1
-rect m2 -1.965 [expr {$platch_y + 1.66}] 1.965 [expr {$platch_y + 1.94}]
-mcon 0 [expr {$platch_y + 1.35}]
-rect m1 -0.565 [expr {$platch_y + 1.35}] 0.565 [expr {$platch_y + 1.96}]
-foreach x {-0.45 0.45} {via1 $x [expr {$platch_y + 1.8}]}
-via2 0 [expr {$platch_y + 1.8}]
+rect m2 -1.605 [expr {$ckl_y - 0.14}] 1.605 [expr {$ckl_y + 0.14}]
+mcon 0 $ckc_y
+rect m1 -0.565 [expr {$ckl_y - 0.16}] 0.565 [expr {$ckc_y + 0.145}]
+foreach x {-0.45 0.45} {via1 $x $ckl_y}
+via2 0 $ckl_y
 via1 -1.0 [expr {$platch_y + 0.5}]
 rect m2 -1.54 [expr {$platch_y + 0.34}] -0.87 [expr {$platch_y + 0.66}]
 via2 -1.4 [expr {$platch_y + 0.5}]
 rect nwell -2.4 [expr {$platch_y - 0.18}] 2.4 [expr {$platch_y + 2.18}]
-set top [expr {$platch_y + 2.3 + $oy}]
+set top [expr {$platch_y + 2.65 + $oy}]
 
 # LOGIC ROW
 # Beside the tail and the pair: the trim inverters under their switches and the SR gate.
@@ -882,7 +883,7 @@ foreach mx {1 -1} {
         name trim_p$k m1 $tx $t_y
     }
     # int_p along the switch rows to the reset
-    rect m1 -12.515 [expr {$p_y - 0.115}] -0.99 [expr {$p_y + 0.115}]
+    rect m1 -12.515 [expr {$p_y - 0.115}] -0.475 [expr {$p_y + 0.115}]
     name int_p m1 -3 $p_y
 
     # switch wells, joined to the latch's well
@@ -969,7 +970,7 @@ foreach mx {1 -1} {
     pcon $bx $bb_y
     mcon $bx $bb_y
     rect m1 [expr {$bx - 0.115}] $ballast_y [expr {$bx + 0.115}] $bb_y
-    rect m1 [expr {$bx - 0.115}] [expr {$ballast_y - 0.115}] -1.94 [expr {$ballast_y + 0.115}]
+    rect m1 [expr {$bx - 0.115}] [expr {$ballast_y - 0.115}] -1.655 [expr {$ballast_y + 0.115}]
     name int_p m1 -3 $ballast_y
 
     # VSS of the strip and the logic, down the outer edge to the tap row. A tie butts the

@@ -3,19 +3,21 @@
 latchtree is a 5-bit, 250 MS/s flash ADC hard macro on SKY130. It digitizes a scaled core
 supply for a droop monitor, so a missing or non-monotonic code is a functional failure.
 At power-up a successive-approximation search trims the offset of each of its 31 StrongARM
-comparators, and then the macro converts. The thermometer code is turned into binary by a
+comparators, and then the macro converts. Each comparator sits behind a static calibration
+mux and a cascoded preamplifier, so nothing in front of the StrongARM switches while the
+macro converts. The thermometer code is turned into binary by a
 fat tree encoder: two-input gates form a one-out-of-32 code, and one NAND/NOR tree per bit
 forms the binary code, with the same gate depth from every comparator to every output bit
 ("Fat Tree Encoder Design for Ultra-High Speed Flash A/D Converters", D. Lee, J. Yoo,
 K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ```
- VREFH ─┬─ ladder (32 x res_high_po) ─┬─ VREFL          bias ──► VBN to every tail
+ VREFH ─┬─ ladder (32 x res_high_po) ─┬─ VREFL          bias ──► VBN, VBS, VCAS to every slice
         T31 ...                      T1
- VIN ───┴─ slice 31 ...     slice 1 ──┘     each slice: sampling input mux, StrongARM
-                                             with biased tail, trim caps, SR latch
+ VIN ───┴─ slice 31 ...     slice 1 ──┘     each slice: calibration mux, cascoded preamplifier,
+                                             StrongARM with VBS tail, trim caps, SR latch
  Q/QB[31:1] ──► encoder (one-hot NANDs, 5 fat trees) ──► B[4:0] ──► logic ──► D[4:0]
- CLK ──► clkbuf ──► CKS, CK to the slices, CKL to the logic
+ CLK ──► clkbuf ──► CK to the slices, CKL to the logic
  RST_N ──► logic: reset synchroniser, calibration search, output register
             ──► CAL, TP/TN trim words to each slice, CAL_DONE
 ```
