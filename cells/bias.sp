@@ -13,14 +13,16 @@ Xvcas_decouple VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 p
 
 * STRONGARM TAILS
 * The loop holds the sense device's Vgs across Xvt_ref_res, so the StrongARM current is about
-* Vgs / R. It falls from ss, -20 C to ff, 100 C where a resistor from VDD would nearly double
-* it, which keeps the pair's overdrive and so the trim step nearly flat over the corners.
+* Vgs / R. The sense device runs in deep weak inversion, where its Vgs falls with the
+* threshold and with temperature, and the diffusion resistor rises with temperature, so the
+* current falls from ss, -20 C to ff, 100 C where a resistor from VDD would nearly double it.
+* That keeps the StrongARM's overdrive, and so the trim step, closer over the corners.
 * Xvt_drive_res starts the loop: with no current, it lifts the follower's gate.
-Xvt_drive_res VDD vt_drive VSS sky130_fd_pr__res_high_po w=0.35 l=100  ; about 100 kohm, a few uA into the sense device
-Xvt_sense vt_drive vt_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; its Vgs sets the current
+Xvt_drive_res VDD vt_drive VSS sky130_fd_pr__res_high_po w=0.35 l=600  ; about 600 kohm, under 1 uA into the sense device
+Xvt_sense vt_drive vt_ref VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  ; deep weak inversion, its Vgs follows the threshold
 Xvt_follow vt_mirror vt_drive vt_ref VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; wide lvt for headroom at 1.62 V
-Xvt_ref_res vt_ref VSS VSS sky130_fd_pr__res_high_po w=0.35 l=66  ; about 66 kohm, 10 uA at typical
-Xvt_comp vt_drive VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF, dominant pole of the loop
+Xvt_ref_res vt_ref VSS VSS sky130_fd_pr__res_generic_nd w=0.5 l=130  ; about 32 kohm of n+ diffusion, which rises with temperature
+Xvt_comp vt_drive VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.5 pF, dominant pole of the loop
 Xvt_mirror_in vt_mirror vt_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; lvt for headroom at 1.62 V
 Xvbs_source VBS vt_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; copies the loop current
 Xvbs_diode VBS VBS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; master of the 31 StrongARM tails

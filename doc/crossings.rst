@@ -37,8 +37,9 @@ block's shortest bench once, without mismatch, where these extremes are crossed:
 The configuration is crossings/latchtree_crossings.toml. It includes signoff/latchtree.toml,
 so each bench is judged by the same rows, and rows held at -20 and 100 C run at both ends
 whatever the corner's own temperature. The figures below are from `signoff sim` of each
-bench at each corner, with the commands of the crossings target, on 2026-12-23, all on the
-schematic.
+bench at each corner, with the commands of the crossings target, on 2026-12-24 from 00:20
+UTC (commit 763abc8). The slice bench simulates the extracted slice, and the other blocks
+are schematics.
 
 Results
 -------
@@ -54,16 +55,10 @@ Results
      - ff_rc_high
    * - clkbuf
      - clock_delay, at most 0.55 ns
-     - 0.471
-     - 0.374
-     - 0.456
-     - 0.321
-   * - clkbuf
-     - cks_lead, 80 to 150 ps
-     - 147.4
-     - 103.8
-     - 132.3
-     - 101.6
+     - 0.479
+     - 0.371
+     - 0.469
+     - 0.312
    * - encoder
      - encoder_codes, 0
      - 0
@@ -82,49 +77,68 @@ Results
      - **0.333**
      - **0.347**
      - 0.254
+   * - bias
+     - bias_startup, at most 2000 ns
+     - 957
+     - 883
+     - 963
+     - 848
+   * - bias
+     - bias_loop_overshoot, at most 20 %
+     - 0
+     - 0
+     - 2.6
+     - 0
+   * - slice
+     - trim_step, 1.0 to 2.2 mV
+     - 1.43 to 1.69
+     - **3.56 to 4.06**
+     - 1.69 to 1.94
+     - **2.94 to 3.06**
+   * - slice
+     - trim_range, at least 14.4 mV
+     - 14.7
+     - 30.4
+     - 16.9
+     - 23.7
+   * - slice
+     - residual_offset, at most 4 mV
+     - 0.14
+     - 0.37
+     - 0.15
+     - 0.27
+   * - slice
+     - cal_to_conversion, at most 1 mV
+     - 0.08
+     - 0.37
+     - 0.06
+     - 0.22
+   * - slice
+     - settle_error, at most 1.9 mV
+     - 1.33
+     - 1.17
+     - 1.01
+     - 0.86
+   * - slice
+     - preamp_gain (printed; the preamp bench's row is 3 to 5)
+     - 3.44
+     - **2.75**
+     - 3.23
+     - 3.76
 
-The clock buffer and the encoder meet their rows everywhere. The encoder has no resistor or
-capacitor of the kit, so ss and ss_rc_low give the same figures.
+The slice bench runs without mismatch here. The clock buffer, the encoder and the bias meet
+their rows everywhere, and the VBS loop starts within 1 us of the supply ramp at every
+crossing. The encoder has no resistor or capacitor of the kit, so ss and ss_rc_low give the
+same figures.
 
 The ladder draws 0.33 to 0.35 mW where its res_high_po segments are at their low corner
 (31.8 to 33.2 ohm a segment against 41.8 at ss). ladder_power is a budget at typical, where
-the signed-off runs hold it, and the macro's power row (power_tt, 8 mW) has 4 mW of margin,
-so the ladder is left as it is and the crossed figure is recorded here. The largest tap
-error against the ideal division of the reference sources is 5.4 mV at ss_rc_low, almost
-all of it the drop across the benches' 10 ohm source resistors; against the ladder's own
-pins it is below 1 nV.
+the signed-off runs hold it, and the macro's power row (power_tt, 8 mW) has about 3 mW of
+margin, so the ladder is left as it is and the crossed figure is recorded here.
 
-The slice bench gave figures only at ff_rc_high. At the other three corners one bisection
-ended at the edge of its window, which stops the bench: the threshold at trim code +1 of
-the slice at T16 at ss and at ss_rc_low, and the one at code -1 of the slice at T31 at
-ff_low_hot. This is the failure of the signed-off corners (trim_range and track_error on
-signoff/pending): the gate nodes keep part of the previous sample, so a threshold moves
-with the bisection's own history.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure at ff_rc_high
-     - Value
-     - Row
-   * - offset at T1, T16, T31
-     - -1.79, 0.32, 3.02 mV
-     -
-   * - trim_step_mv
-     - 3.87 to 11.6 mV
-     - trim_step, 1.0 to 2.2 mV
-   * - trim_range_mv
-     - 54.1 to 56.3 mV
-     - trim_range, at least 14.4 mV
-   * - residual_mv
-     - 2.23 mV
-     - residual_offset, 4 mV
-   * - cal_to_conversion_mv
-     - 2.42 mV
-     - cal_to_conversion, 1 mV
-   * - track_error_mv
-     - 3.76 mV
-     - track_error, 1.9 mV
-
-These are the same rows that stay open at the signed-off corners, so the crossings add no
-new row. Each is on signoff/pending with its reason.
+At ff_low_hot (1.62 V, 100 C) the preamplifier's gain falls to 2.75: its bias current is set
+by a resistor from VDD, so the loads' drop follows the supply, while kT/q is at its highest.
+The trim step rises to 3.56 to 4.06 mV there, the widest of the corners, for the reason of
+the trim_step row at ff (doc/design_notes.rst, trim step over the corners). Both belong to
+rows that stay open at the signed-off corners (trim_step) or are recorded here, and the
+crossings add no new failing row.

@@ -279,6 +279,30 @@ Benches and co-simulation
 Slice layout
 ------------
 
+The present drawing (27.2 x 38.4 um, 1049 um2) places the preamplifier's core at the bottom:
+one diffusion with the tail source's two fingers at the ends, a dummy inside each and the
+pair as B A A B (gate_n on the outer fingers), then the cascodes as A B B A, the two loads as
+A B A B bars between dummies across the slice, the StrongARM's pair mirrored over its tail,
+a symmetric latch with its resets, the ballast and trim banks mirrored about the axis with
+dummies at both ends, and the logic row on top. The items below are from building it.
+
+* With the pair as A B B A, gate_p's pads sat beside the mux wells and the gate twins came
+  out 0.14 to 0.30 fF apart and the cascode twins 0.25 fF. B A A B, with the cas_n line
+  started at the same finger as cas_p's, brought them to 0.03 and 0.00 fF.
+* Magic took about 0.3 fF off pre_n, and nothing off pre_p, at the edge of the load
+  resistor's subcell, although the two are drawn alike. layout/extract.tcl now flattens the
+  slice before it extracts, and the flat result agrees with signoff's own extraction within
+  0.001 fF.
+* Extracted twin capacitances (Magic, total wiring capacitance of each net): gate_p/gate_n
+  7.995/7.966 fF, cas 5.080/5.080, pre 5.803/5.804, int 8.260/8.255, latch 4.000/3.938,
+  Q/QB 3.934/3.767. Junction areas and perimeters are equal within every twin.
+* Magic extracts each 20 um load bar as its own resistor, puts a whole net's diffusion on
+  one finger and keeps shorted dummies; layout/reduce_extracted.py joins the bars into one
+  resistor of the schematic's size, drops the dummies and keeps the junctions on their nets.
+* The trim switch strips still have no dummy fingers at their ends.
+
+The paragraphs below describe the drawings of the sampled front end.
+
 * The first drawn slice (rows of devices joined through metal-2 channels, 31.1 x 60.9 um)
   put slice 1 beyond the slice bench's -40 mV window at tt, against -2.4 mV on the
   schematic. Magic's extraction gave int_n 6.6 fF, latch_n 7.1 fF and gate_p 4.3 fF more
@@ -340,32 +364,22 @@ Simulation time
   threshold run) moved the threshold at T16 by one bisection step and raised the residual
   from 1.8 to 4.8 mV, so every new trim keeps its settling cycles.
 
-Open failures
--------------
+Failures of the sampled front end
+---------------------------------
 
-These are met in the first whole-circuit runs and are not fixed yet. Each is on
-signoff/pending.
+These were met with the sampled front end and are recorded as they were measured then
+(clean-clone CI runs of 2026-12-23). The new front end was judged on the same rows.
 
-* At ss the delay bench reads wrong codes in 17 of 18 cycles and the last output bit
-  settles 3.39 ns (-20 C) and 3.25 ns (100 C) after the clock pin's edge, and the ramp at
-  ss misses 16 codes with 2 reversals, stuck at code 5 for 22 samples
-  (doc/transfer_ss.png), in the clean-clone CI run of 2026-12-23 from 07:13. We saved
-  gate_p of slices 1, 16 and 31 in a whole-circuit run with every trim at 0 at ss, -20 C,
-  1.62 V, outside the repository. After a 0.3 V step in VIN the gate nodes end the first
-  track phase 0.15 to 0.2 V away, and a later track phase removes only 11 to 13 % of the
-  error near VIN = 1.0 V, against 60 to 66 % near 0.71 V and 77 to 84 % near 1.28 V. The
-  sampling switches barely conduct at mid-range there, which is the first cause of the ss
-  failures. At tt a whole-circuit run with every trim at 0 showed slices 8, 9 and 10
-  reaching the right decision one cycle after another after a 0.28 V step. The switches
-  are to be redesigned.
-* At ss the first conversion flagged valid after calibration reads 31 for a held input of
-  code 16, and the three after it are right. Its cause is not traced.
-* At 500 MS/s (tt) the calibration leaves conversions of 31 and 7 for a held input of code
-  16, and the ramp reads 31 in every sample. The cause has not been found. The 500 MS/s
-  rows are stretch rows.
-* In the slice bench the search sometimes ends one or two codes away from what the
-  bisected thresholds say it should (T1 of sample 6 at tt ends at +1 with the calibration
-  threshold at -4.3 mV). The bisection reads the second decision after an operating point,
-  while the search runs continuously, so the gate nodes carry different kickback history.
-  Until the bisection runs in the same steady state, residual_mv is the figure of the
-  bisection.
+* At ss the delay bench read wrong codes in 15 to 17 of 18 cycles and the ramp missed 16 to
+  25 codes. Saved gate nodes showed the sampling gates barely conducting near mid-range at
+  ss, -20 C. With the static mux the delay bench at ss reads every code and the ramp at ss
+  has all 32 codes in order (the README's table).
+* At ss the first conversion flagged valid after calibration read 27 or 31 for a held input
+  of code 16, and at 500 MS/s the ramp read 31 in every sample. Neither cause was traced on
+  that front end. With the static mux the held input reads 16 in all four conversions at
+  tt, ss and ff, and the ramp at 500 MS/s (tt) has all 32 codes in order, in the adc
+  bench's runs on the schematic and on the extracted slice. Their cause on the old front
+  end stays untraced.
+* In the slice bench the search sometimes ended one or two codes away from what the
+  bisected thresholds said. That was not checked again on the new front end; the residual
+  row judges the bisected threshold after the search.
