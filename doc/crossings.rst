@@ -38,7 +38,8 @@ The configuration is crossings/latchtree_crossings.toml. It includes signoff/lat
 so each bench is judged by the same rows, and rows held at -20 and 100 C run at both ends
 whatever the corner's own temperature. The figures below are from `signoff sim` of each
 bench at each corner, with the commands of the crossings target, on 2026-12-24 from 00:20
-UTC (commit 763abc8). The slice bench simulates the extracted slice, and the other blocks
+UTC (commit 763abc8), the bias and slice benches again from 00:45 UTC with the bias of
+commit cc2936e. The slice bench simulates the extracted slice, and the other blocks
 are schematics.
 
 Results
@@ -79,33 +80,33 @@ Results
      - 0.254
    * - bias
      - bias_startup, at most 2000 ns
-     - 957
-     - 883
-     - 963
-     - 848
+     - 1098
+     - 873
+     - 962
+     - 896
    * - bias
      - bias_loop_overshoot, at most 20 %
      - 0
      - 0
-     - 2.6
+     - 0
      - 0
    * - slice
      - trim_step, 1.0 to 2.2 mV
-     - 1.43 to 1.69
+     - 1.82 to 2.06
      - **3.56 to 4.06**
-     - 1.69 to 1.94
+     - **2.18 to 2.44**
      - **2.94 to 3.06**
    * - slice
      - trim_range, at least 14.4 mV
-     - 14.7
-     - 30.4
-     - 16.9
+     - 18.1
+     - 31.6
+     - 21.4
      - 23.7
    * - slice
      - residual_offset, at most 4 mV
-     - 0.14
+     - 0.22
      - 0.37
-     - 0.15
+     - 0.25
      - 0.27
    * - slice
      - cal_to_conversion, at most 1 mV
@@ -117,7 +118,7 @@ Results
      - settle_error, at most 1.9 mV
      - 1.33
      - 1.17
-     - 1.01
+     - 1.02
      - 0.86
    * - slice
      - preamp_gain (printed; the preamp bench's row is 3 to 5)
@@ -139,6 +140,7 @@ margin, so the ladder is left as it is and the crossed figure is recorded here.
 At ff_low_hot (1.62 V, 100 C) the preamplifier's gain falls to 2.75: its bias current is set
 by a resistor from VDD, so the loads' drop follows the supply, while kT/q is at its highest.
 The trim step rises to 3.56 to 4.06 mV there, the widest of the corners, for the reason of
-the trim_step row at ff (doc/design_notes.rst, trim step over the corners). Both belong to
+the trim_step row at ff (doc/design_notes.rst, trim step over the corners), and with low
+resistors at ss it reaches 2.44 mV. Both belong to
 rows that stay open at the signed-off corners (trim_step) or are recorded here, and the
 crossings add no new failing row.

@@ -17,12 +17,13 @@ one slice with its own bias cell, VIN behind 3.1 kohm and 16 fF, run on 2026-12-
   times the current density of the diode the current moves 10 % along the ladder, the gain
   is 3.5 to 4.0 at tt, ss and ff, and the tail keeps 125 mV at T1 at ss, -20 C.
 * Mux gates against VIN's load and the spread of the gate's time constant along the ladder
-  (ss, -20 C, tt for the load, with the 8 um2 pair): nfet/pfet widths 1/4 um gave 64 fF and
-  a spread of 278 ps, 2/10 um 95 fF and 145 ps, 3/14 um 116 fF and 113 ps. Moving the
+  (ss, -20 C, tt for the load, with the 8 um2 pair): nfet/pfet widths of 0.42/1 um gave
+  48 fF, 1/4 um 64 fF and a spread of 278 ps, 2/10 um 95 fF and 145 ps, 3/14 um 116 fF and
+  113 ps. Moving the
   always-off gate of gate_n from VIN to VTAP took 10 fF off VIN (106 fF). The pair's gate
   alone loads VIN with about 40 fF, so 48 fF a slice and a spread of 100 ps cannot both be
   met with an 8 um2 pair, and the 16 um2 pair that the sigma needs makes both worse
-  (137 fF extracted, 128 ps). We kept the 3/14 um gates.
+  (135 to 137 fF and 139 ps on the extracted slice). We kept the 3/14 um gates.
 * Hysteresis: a slow ramp up and down at T16 flipped the decision at +0.72 and -0.74 mV at
   ss and +1.48 and -1.24 mV at ff. Saved latch nodes showed the CK kick landing 7 mV higher on
   the latch node that had fallen in the cycle before, because a NAND input on the top nfet
@@ -38,7 +39,11 @@ one slice with its own bias cell, VIN behind 3.1 kohm and 16 fF, run on 2026-12-
   3 pF on VBS, the delay bench read 0.71 ns and 1.94 ns.
 * Kick on VIN: the StrongARM pulls both preamplifier outputs down by 120 to 280 mV when CK
   rises. With 0.15 um cascodes 7 % of that reached the cascode nodes and the delay bench read
-  0.64 mV on VIN at ff. Cascodes of 0.5 um pass about 1 %, and VCAS carries 4 pF.
+  0.64 mV on VIN at ff. Cascodes of 0.5 um pass about 1 %, and 0.75 um changed nothing more
+  (0.367 against 0.362 mV), because most of what is left comes through VCAS, which the 62
+  cascodes of 31 slices kick at once: 4 pF on VCAS gave 0.36 mV and 8 pF 0.27 mV (delay
+  bench at ff, schematic). VCAS now carries 17 pF; with the larger StrongARM pair that the
+  sigma needs the schematic reads 0.26 mV and the extracted slice 0.36 mV, so kick is open.
 * Tap decoupling: halving it to 1 pF a tap raised the delay bench's kick at ff from 0.24 to
   0.64 mV (a slice of the earlier sizes), so the ladder keeps 2 pF a tap.
 * Untrimmed offset: the preamplifier alone (24 seeds, DC) gives 2.47 mV with an 8 um2 pair,
@@ -73,10 +78,16 @@ The figures are the first step at T16 read from slow ramps (0.25 mV resolution).
 * Attempt 3: a pfet ballast on the integrating nodes, which inverts only where the node
   falls more than |Vtp|, so mostly at ff. It lowered the steps at both corners alike
   (1.0 and 2.0 mV).
-* Kept: the resistor-started loop, a 16 um tail source behind an 8 um clock switch, nine
-  units of ballast and a latch of 0.6 um2 devices. The range at ss grew from 16.6 to 21 mV
-  for a step at ff of 3.5 mV (schematic), which holds trim_range_covers and residual_offset
-  and leaves the step above 2.2 mV at ff.
+* Attempt 4: the same loop with its sense device at w=100 (deep weak inversion, under 1 uA
+  from a 600 kohm resistor), whose Vgs falls with the threshold and with kT/q, across an n+
+  diffusion resistor, whose value rises about 0.14 % a degree. The reference voltage falls
+  from 0.50 V at ss to 0.38 V at ff, and the StrongARM current now falls slightly from ss to
+  ff. At the same step at ff the step at ss rose by about 17 % (ramp, T16), and on the
+  extracted slice trim_range_covers at ss went from -0.90 to 0.56 with residual_offset at ff
+  unchanged (3.78 mV against 3.74 mV; slice bench, 12 samples, signoff sim of 2026-12-24).
+* Kept: attempt 4, a 16 um tail source behind an 8 um clock switch, nine units of ballast,
+  a latch and resets of 0.6 um2 devices and a 1.8 um2 StrongARM pair. The step at ff still
+  lies above 2.2 mV (up to 4.2 mV on the extracted slice), so trim_step stays open.
 
 
 Slice

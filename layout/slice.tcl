@@ -403,15 +403,16 @@ set mp_y 6.75
 set mpad_y 8.05
 set mn_y 8.5
 
-proc mode_pad {x g side} {
-    global mpad_y
+# A gate pad at height y, reached along the row from the gate's edge at g
+proc row_pad {x g side y} {
     if {$side < 0} {
-        rect poly [expr {$x - 0.135}] [expr {$mpad_y - 0.165}] [expr {$g + 0.075}] [expr {$mpad_y + 0.165}]
+        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$g + 0.075}] [expr {$y + 0.165}]
     } else {
-        rect poly [expr {$g - 0.075}] [expr {$mpad_y - 0.165}] [expr {$x + 0.135}] [expr {$mpad_y + 0.165}]
+        rect poly [expr {$g - 0.075}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     }
-    pcon $x $mpad_y
+    pcon $x $y
 }
+proc mode_pad {x g side} {global mpad_y; row_pad $x $g $side $mpad_y}
 
 # inverter, output on the left when flipped
 proc mode_inv {x0 in out {flip 0}} {
@@ -754,15 +755,7 @@ set pad_y 27.29
 set lp_y 27.65
 set vdd_y 29.155
 
-proc gate_pad {x g side} {
-    global pad_y
-    if {$side < 0} {
-        rect poly [expr {$x - 0.135}] [expr {$pad_y - 0.165}] [expr {$g + 0.075}] [expr {$pad_y + 0.165}]
-    } else {
-        rect poly [expr {$g - 0.075}] [expr {$pad_y - 0.165}] [expr {$x + 0.135}] [expr {$pad_y + 0.165}]
-    }
-    pcon $x $pad_y
-}
+proc gate_pad {x g side} {global pad_y; row_pad $x $g $side $pad_y}
 
 proc supply_li {x top bottom} {
     rect locali [expr {$x - 0.085}] $bottom [expr {$x + 0.085}] $top

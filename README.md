@@ -5,9 +5,9 @@ supply for a droop monitor, so a missing or non-monotonic code is a functional f
 At power-up a successive-approximation search trims the offset of each of its 31 StrongARM
 comparators, and then the macro converts. Each comparator sits behind a static calibration
 mux and a cascoded preamplifier, so nothing in front of the StrongARM switches while the
-macro converts. The thermometer code is turned into binary by a
-fat tree encoder: two-input gates form a one-out-of-32 code, and one NAND/NOR tree per bit
-forms the binary code, with the same gate depth from every comparator to every output bit
+macro converts. The thermometer code is turned into binary by a fat tree encoder: two-input
+gates form a one-out-of-32 code, and one NAND/NOR tree per bit forms the binary code, with
+the same gate depth from every comparator to every output bit
 ("Fat Tree Encoder Design for Ultra-High Speed Flash A/D Converters", D. Lee, J. Yoo,
 K. Choi and J. Ghaznavi, Sections 2 and 3).
 
@@ -24,65 +24,76 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ## Results
 
-Every figure comes from one run of `make test` on a clean clone of commit 007b158,
-2026-12-23 from 18:49 UTC, except where a row names another run. The slice is drawn, and
-every bench simulates its extracted netlist (capacitance only) in all 31 positions; the
-ladder, bias, clock buffer and encoder are simulated as schematics. Slice figures are over
-the mismatch samples that gave a figure: all 12 at tt, 1 of 12 at ff and none at ss, where a
-bisection ended at the edge of its window (track_error on signoff/pending). Delay figures
-come from the ss corner at 1.62 V.
+Every figure below comes from one `signoff run signoff/latchtree.toml` in the work tree of
+commit cc2936e, 2026-12-24 from 00:45 UTC, except the slice's own rows, which come from
+`signoff run signoff/slice.toml` on the same tree. Its figures are those of the clean-clone
+CI run of the final commit, which simulates the same decks with the same seeds (see CI
+time). The slice is drawn, and every bench simulates its extracted netlist (capacitance
+only) in all 31 positions; signoff's own report calls these runs schematic, because the
+configuration is of kind models. The ladder, bias, clock buffer and encoder are simulated as
+schematics. Slice figures are over 12 mismatch samples at each corner; delay figures come
+from the ss corner at 1.62 V.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | codes_tt, monotonic_tt | 0, 0 | 0 and 0 | extracted slice | met |
-| codes_corners, monotonic_corners | 0, 0 | 0 and 0 at tt and ff, 25 and 3 at ss | extracted slice | open |
+| codes_corners, monotonic_corners | 0, 0 | 0 and 0 at tt, ss and ff | extracted slice | met |
 | cal_cycles | 48 | 44 at tt, ss and ff | extracted slice | met |
-| post_cal_errors | 0 | 0 at tt and ff, 4 at ss | extracted slice | open |
-| power_tt | 8 mW | 5.19 mW | extracted slice | met |
-| residual_offset | 4 mV | up to 6.4 mV at tt | extracted slice | open |
-| track_error (project) | 1.9 mV | 21 to 30 mV at tt, 6.0 mV at ff | extracted slice | open |
-| offset_sigma, offset_mean (project) | 3.5 mV, 1 mV | 7.2 mV and +3.6 mV at tt | extracted slice | open |
-| trim_range (project) | 14.4 mV | 36.1 to 54.1 mV where measured | extracted slice | open |
-| delay_slow, delay_codes, comparator_delay | 3.2 ns, 0, 1.2 ns | 3.46 and 3.50 ns, 15 and 17 wrong codes, 2.05 and 1.80 ns at -20 and 100 C | extracted slice | open |
-| tail_headroom (project) | 100 mV | 379 mV at -20 C | extracted slice | met |
-| encoder_delay, clock_delay, cks_lead, ladder_power | 1.0 ns, 0.55 ns, 80 to 150 ps, 0.3 mW | 0.79 ns, 0.47 ns, 86 to 147 ps, 0.295 mW | schematic | met |
+| post_cal_errors (project) | 0 | 0 at tt, ss and ff | extracted slice | met |
+| residual_offset | 4 mV | worst sample 2.63 mV at tt, 2.09 at ss, 3.78 at ff | extracted slice | met |
+| trim_range_covers | -0.8 to 0.8 | -0.41 to 0.43 at tt, -0.54 to 0.56 at ss, -0.37 to 0.36 at ff | extracted slice | met |
+| delay_slow | 3.2 ns | 2.05 ns at -20 C, 2.15 ns at 100 C | extracted slice | met |
+| power_tt | 8 mW | 6.16 mW | extracted slice | met |
+| offset_sigma_untrimmed (printed), offset_sigma (project) | none, 3.5 mV | 3.46 mV at tt, 3.65 at ss, 3.63 at ff | extracted slice | open |
+| offset_mean (project) | 1 mV | +0.01 mV at tt, -0.02 at ss, -0.46 at ff | extracted slice | met |
+| cal_to_conversion (project) | 1 mV | 0.27 mV at tt, 0.12 at ss, 0.58 at ff | extracted slice | met |
+| settle_error (project) | 1.9 mV | 1.02 mV at tt, 1.49 at ss, 1.02 at ff | extracted slice | met |
+| trim_step (project) | 1.0 to 2.2 mV | 2.06 to 3.44 mV at tt, 1.44 to 2.81 at ss, 2.43 to 4.19 at ff | extracted slice | open |
+| trim_range (project) | 14.4 mV | smallest 20.3 mV at tt, 15.8 at ss, 23.7 at ff | extracted slice | met |
+| comparator_delay, delay_codes, tail_headroom (project) | 1.2 ns, 0, 100 mV | 0.73 and 0.85 ns, 0 and 0, 147 mV | extracted slice | met |
+| kick (project) | 0.3 mV | 0.364 mV at ff | extracted slice | open |
+| preamp_gain, mux_spread (project) | 3 to 5, 100 ps | 3.43 to 3.64, 139 ps at ss | extracted slice | gain met, spread open |
+| bias_startup, bias_loop_overshoot (project) | 2000 ns, 20 % | 816 to 1098 ns, 0 % | schematic | met |
+| encoder_delay, clock_delay, ladder_power (project) | 1.0 ns, 0.55 ns, 0.3 mW | 0.79 ns, 0.48 ns, 0.2955 mW | schematic | met |
 | slice (signoff/slice.toml): DRC, LVS, extraction, planted LVS fault | | pass | layout | met |
-| slice area, VIN load (signoff/slice.toml) | 300 um2, 48 fF | 454 um2, 42 to 68 fF | layout, extracted slice | open |
-| bit_spread (stretch) | 200 ps | 167 ps at -20 C, not measured at 100 C | extracted slice | printed |
-| codes_500 (stretch) | 0 | 31 | extracted slice | printed |
+| slice area, VIN load (signoff/slice.toml) | 300 um2, 48 fF | 1049 um2, 135 to 137 fF | layout, extracted slice | open |
+| bit_spread (stretch) | 200 ps | 61 ps at -20 C, 65 ps at 100 C | extracted slice | printed |
+| codes_500, monotonic_500 (stretch) | 0, 0 | 0 and 0 | extracted slice | printed |
 | model, logic and flow rows | | not built | | open |
 
-Both configurations ended SIGNOFF OPEN: everything that failed is on signoff/pending with its
-reason. Only SIGNOFF PASS is a sign-off. The crossed corners are in doc/crossings.rst.
+The planted clock-buffer fault reads 0.80 and 0.83 ns against clock_delay's 0.55 ns and is
+caught. Both configurations end SIGNOFF OPEN: everything that fails is on signoff/pending
+with its reason, and only SIGNOFF PASS is a sign-off. The crossed corners are in
+doc/crossings.rst, and the transfer curves of the tt and ss ramps in doc/transfer_tt.png and
+doc/transfer_ss.png (drawn by scripts/plot_transfer.py from the same run).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | calibrates and converts the ramp at the typical corner, prints the figures and draws the transfer curve to build/transfer_tt.png |
-| `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates), and extracts the slice's capacitance into build/layout/slice_extracted.sp, the netlist that every bench simulates in all 31 positions (layout/reduce_extracted.py merges Magic's fingers back into the schematic's devices and moves small couplings to ground) |
-| `make crossings` | runs the ladder, clock buffer, encoder and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results |
+| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints the figures and draws the transfer curve to build/transfer_tt.png |
+| `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates), and extracts the slice's capacitance into build/layout/slice_extracted.sp, the netlist that every bench simulates in all 31 positions (layout/reduce_extracted.py merges Magic's fingers and resistor bars back into the schematic's devices, drops shorted dummies and moves small couplings to ground) |
+| `make crossings` | runs the ladder, clock buffer, encoder, bias and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results |
 | `make test` | builds the logic's co-simulation and the slice layout, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/ (latchtree.toml and slice.toml), and prints signoff/pending, the wall time and the CPU time |
 
 `make test` is what CI runs (.ci/run).
 
 ## CI time
 
-The run above took 1842 s in `signoff run` (31 minutes) on 8 cores, and 209 CPU-minutes
-(207.5 user, 1.8 system), against 45 minutes and 200 CPU-minutes; the CPU budget is missed
-and is on signoff/pending (ci_cpu_time). The adc and slice benches print each ngspice run's
-wall and CPU time to their logs, which the table sums. The times of the plain decks are the
-spans from each deck to its log, and their CPU time is at most that, because ngspice runs on
-one thread. A slice run that stopped at a window edge is in the slice row too.
+The work-tree run above took 967 s in `signoff run signoff/latchtree.toml` on 8 cores and
+99 CPU-minutes (98.1 user, 1.1 system), against 45 minutes and 200 CPU-minutes for the whole
+CI run. The adc and slice benches print each ngspice run's wall and CPU time to their logs,
+which the table sums; the times of the plain decks are the spans from each deck to its log,
+and their CPU time is at most that, because ngspice runs on one thread.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
-| adc | 4: tt, ss, ff, and tt at 500 MS/s | 799 to 1600 | 90.5 |
-| slice | 36: 12 samples at tt, ss and ff | 79 to 234 | 85.3 |
-| encoder | 4: tt, ss, ff, and ss at 100 C | 238 to 276 | at most 17.1 |
-| delay | 2: ss at -20 and 100 C | 436 to 471 | at most 15.1 |
-| clkbuf | 5 | 2 to 3 | at most 0.2 |
-| ladder | 1 | 4 | at most 0.1 |
+| adc | 4: tt, ss, ff, and tt at 500 MS/s | 439 to 720 | 41.3 |
+| slice | 36: 12 samples at tt, ss and ff | 65 to 82 | 47.2 |
+| delay | 3: ss at -20 and 100 C, ff | 211 to 223 | at most 10.8 |
+| encoder | 4: tt, ss, ff, and ss at 100 C | 69 to 74 | at most 4.8 |
+| preamp | 3 | 15 to 16 | at most 0.8 |
+| clkbuf, ladder, bias | 2, 1, 3 | 0 to 2 | at most 0.1 |
 
 ## Tools
 
@@ -98,12 +109,12 @@ is on signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit a block: ladder, bias, slice, encoder, clkbuf; latchtree.sp is the core (generated) |
 | rtl/ | latchtree_cal.sv (the search) and latchtree_logic.sv (synchroniser, search, output register) |
-| benches/ | adc.py, slice.py (command benches), delay.sp, block benches, the measurement code and the d_cosim wrapper |
+| benches/ | adc.py, slice.py (command benches), delay.sp, the block benches (ladder, bias, preamp, clkbuf, encoder, slice_load), the measurement code and the d_cosim wrapper |
 | scripts/ | the netlist generator and the transfer-curve plot |
-| layout/ | slice.tcl (the slice drawn by hand-placed strips of devices), extract.tcl and reduce_extracted.py (the extracted netlist for the benches), and the picture script |
+| layout/ | slice.tcl (the slice drawn by hand-placed strips of devices and the kit's resistor generator), extract.tcl and reduce_extracted.py (the extracted netlist for the benches), and the picture script |
 | crossings/ | the configuration of the crossed corners for `make crossings` |
 | signoff/ | latchtree.toml, slice.toml (the drawn slice: DRC, LVS, extraction, area, VIN load), the locked limits and signoff/pending |
-| tests/ | unit tests of the measurement code and of the netlist reduction, and tests/faults/ with the planted faults (a clock-buffer wiring slip that cks_lead catches, a gate of the pair's second strip drawn without the mirrored order, which LVS catches) |
+| tests/ | unit tests of the measurement code and of the netlist reduction, and tests/faults/ with the planted faults (the clock buffer's delay resistor drawn ten times too long, which clock_delay catches, and a gate of the preamplifier pair's common centroid wired in the wrong order, which LVS catches) |
 | doc/ | design review table, design notes, transfer curves and a picture of the drawn slice (slice_layout.png) |
 
 cells/latchtree.sp, benches/cosim/logic.sp and benches/latchtree_tied.sp are written by
@@ -113,8 +124,8 @@ scripts/gen_netlists.py, and `make` fails when they differ from what it writes.
 
 Everything that is not met or not built yet is listed, with its reason, in signoff/pending,
 which CI prints. In short: the real-number model and its rows, the logic's bench, reset test
-and flow, their faults, and the datasheet. The gate nodes of the sampling mux do not track
-VIN (L1), and no front end tried so far both tracks and keeps the calibration and conversion
-thresholds within 1 mV (doc/design_notes.rst), which holds back the faster comparator and
-the new trim; most open rows follow from that. The slice is 454 um2 against about 300, and
-the whole CI run takes 209 CPU-minutes against 200.
+and flow, their faults, and the datasheet; on the slice, the trim step at ff (up to 4.2 mV
+against 2.2, because the StrongARM's step doubles from ss to ff), the untrimmed sigma (3.5 to
+3.7 mV against 3.5), the kick at ff (0.36 mV against 0.3), the mux's spread of time
+constants (139 ps against 100), the slice's area (1049 um2 against about 300) and VIN's
+load (137 fF against 48). doc/design_notes.rst records the attempts behind each.
