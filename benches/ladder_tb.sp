@@ -10,9 +10,10 @@ VGROUND VSS 0 0
 
 XLADDER VREFH VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 VSS ladder
 
-* GATE NODE KICKS
-* Each tap carries the negative gate node of its slice (25 fF), held 100 mV above the tap and
-* reconnected through 500 ohm. The switches stand in for the slice's gates in this bench only.
+* TAP KICKS
+* Each tap takes a charge kick of 2.5 fC: a 25 fF node held 100 mV above the tap and
+* reconnected through 500 ohm. The switches stand in for a slice's input in this bench only;
+* the delay bench's kick row judges the kick of the real slices.
 * The first run kicks T16 (highest resistance) once at 1 ns, the second every tap at once, and
 * the last two repeat the kick on every tap each cycle at 250 and 500 MS/s.
 .param kick=0.1 period=100n thold=0.9n tconnect=1n

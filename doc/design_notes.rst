@@ -13,17 +13,16 @@ is named, the figures below come from design decks outside the repository on the
 one slice with its own bias cell, VIN behind 3.1 kohm and 16 fF, run on 2026-12-23 and 24.
 
 * With the preamplifier's tail and its bias diode at l=0.5 the tail left saturation at T1
-  and the current rose 55 % from T1 to T31, so the gain followed the tap. At l=1 and four
-  times the current density of the diode the current moves 10 % along the ladder, the gain
-  is 3.5 to 4.0 at tt, ss and ff, and the tail keeps 125 mV at T1 at ss, -20 C.
+  and the current rose 55 % from T1 to T31, so the gain followed the tap. At l=1 the current
+  moves about 12 % along the ladder, the gain is 3.4 to 4.0 at tt, ss and ff, and the tail
+  keeps 125 to 147 mV at T1 at ss, -20 C.
 * Mux gates against VIN's load and the spread of the gate's time constant along the ladder
   (ss, -20 C, tt for the load, with the 8 um2 pair): nfet/pfet widths of 0.42/1 um gave
   48 fF, 1/4 um 64 fF and a spread of 278 ps, 2/10 um 95 fF and 145 ps, 3/14 um 116 fF and
-  113 ps. Moving the
-  always-off gate of gate_n from VIN to VTAP took 10 fF off VIN (106 fF). The pair's gate
-  alone loads VIN with about 40 fF, so 48 fF a slice and a spread of 100 ps cannot both be
-  met with an 8 um2 pair, and the 16 um2 pair that the sigma needs makes both worse
-  (135 to 137 fF and 139 ps on the extracted slice). We kept the 3/14 um gates.
+  113 ps. Moving the always-off gate of gate_n from VIN to VTAP took 10 fF off VIN (106 fF).
+  The pair's gate alone loads VIN with about 40 fF, so 48 fF a slice and a spread of 100 ps
+  cannot both be met with an 8 um2 pair, and the 16 um2 pair that the sigma needs makes both
+  worse (135 to 137 fF and 139 ps on the extracted slice). We kept the 3/14 um gates.
 * Hysteresis: a slow ramp up and down at T16 flipped the decision at +0.72 and -0.74 mV at
   ss and +1.48 and -1.24 mV at ff. Saved latch nodes showed the CK kick landing 7 mV higher on
   the latch node that had fallen in the cycle before, because a NAND input on the top nfet

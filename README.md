@@ -24,11 +24,11 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/latchtree.toml` in the work tree of
-commit cc2936e, 2026-12-24 from 00:45 UTC, except the slice's own rows, which come from
-`signoff run signoff/slice.toml` on the same tree. Its figures are those of the clean-clone
-CI run of the final commit, which simulates the same decks with the same seeds (see CI
-time). The slice is drawn, and every bench simulates its extracted netlist (capacitance
+Every figure below comes from `signoff run signoff/latchtree.toml` and `signoff run
+signoff/slice.toml` in the work tree of commit cc2936e, 2026-12-24 from 00:45 UTC. The
+clean-clone CI run of commit 8636c8a (2026-12-24 from 01:05 UTC, see CI time), whose
+circuits, benches and layout script draw the same slice, gave the same 237 figures to the
+last digit. The slice is drawn, and every bench simulates its extracted netlist (capacitance
 only) in all 31 positions; signoff's own report calls these runs schematic, because the
 configuration is of kind models. The ladder, bias, clock buffer and encoder are simulated as
 schematics. Slice figures are over 12 mismatch samples at each corner; delay figures come
@@ -71,28 +71,30 @@ doc/transfer_ss.png (drawn by scripts/plot_transfer.py from the same run).
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints the figures and draws the transfer curve to build/transfer_tt.png |
+| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints the figures and draws the transfer curve to build/transfer_tt.png; about 11 minutes on 8 cores |
 | `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates), and extracts the slice's capacitance into build/layout/slice_extracted.sp, the netlist that every bench simulates in all 31 positions (layout/reduce_extracted.py merges Magic's fingers and resistor bars back into the schematic's devices, drops shorted dummies and moves small couplings to ground) |
-| `make crossings` | runs the ladder, clock buffer, encoder, bias and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results |
+| `make crossings` | runs the ladder, clock buffer, encoder, bias and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results. It exits non-zero while a crossed run misses a row, as the ladder's power does at the two low-resistor crossings (signoff/pending, crossings) |
 | `make test` | builds the logic's co-simulation and the slice layout, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/ (latchtree.toml and slice.toml), and prints signoff/pending, the wall time and the CPU time |
 
 `make test` is what CI runs (.ci/run).
 
 ## CI time
 
-The work-tree run above took 967 s in `signoff run signoff/latchtree.toml` on 8 cores and
-99 CPU-minutes (98.1 user, 1.1 system), against 45 minutes and 200 CPU-minutes for the whole
-CI run. The adc and slice benches print each ngspice run's wall and CPU time to their logs,
-which the table sums; the times of the plain decks are the spans from each deck to its log,
-and their CPU time is at most that, because ngspice runs on one thread.
+The clean-clone run of 8636c8a (`git clone . ../ci-clone && CI=true HOME=$(mktemp -d) bash
+.ci/run`) exited 0 after 941 s, of which 933 s in `signoff run` on 8 cores, and took
+98.5 CPU-minutes (97.4 user, 1.1 system), against 45 minutes and 200 CPU-minutes. Both
+configurations ended SIGNOFF OPEN. The adc and slice benches print each ngspice run's wall
+and CPU time to their logs, which the table sums; the times of the plain decks are the spans
+from each deck to its log, and their CPU time is at most that, because ngspice runs on one
+thread. Every whole-circuit run took 195 to 388 s, inside the 8 minutes budgeted for one.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
-| adc | 4: tt, ss, ff, and tt at 500 MS/s | 439 to 720 | 41.3 |
-| slice | 36: 12 samples at tt, ss and ff | 65 to 82 | 47.2 |
-| delay | 3: ss at -20 and 100 C, ff | 211 to 223 | at most 10.8 |
-| encoder | 4: tt, ss, ff, and ss at 100 C | 69 to 74 | at most 4.8 |
-| preamp | 3 | 15 to 16 | at most 0.8 |
+| adc | 4: tt, ss, ff, and tt at 500 MS/s, each a calibration and a ramp | 446 to 677 | 41.2 |
+| slice | 36: 12 samples at tt, ss and ff | 64 to 72 | 45.8 |
+| delay | 3: ss at -20 and 100 C, ff | 218 to 226 | at most 11.1 |
+| encoder | 4: tt, ss, ff, and ss at 100 C | 69 to 77 | at most 4.9 |
+| preamp | 3 | 16 to 17 | at most 0.8 |
 | clkbuf, ladder, bias | 2, 1, 3 | 0 to 2 | at most 0.1 |
 
 ## Tools
