@@ -35,7 +35,13 @@ Cqb24 qb24 0 20f
 Cq31 q31 0 20f
 Cqb31 qb31 0 20f
 
-* MEASURED DIFFERENCES
+* MEASURED NODES
+* Plain node names, because the control section cannot build x$k.gate_p from its loop variable.
+Bgate1 gate1 0 v=v(x1.gate_p)
+Bgate8 gate8 0 v=v(x8.gate_p)
+Bgate16 gate16 0 v=v(x16.gate_p)
+Bgate24 gate24 0 v=v(x24.gate_p)
+Bgate31 gate31 0 v=v(x31.gate_p)
 Bout1 out1 0 v=v(x1.pre_p)-v(x1.pre_n)
 Bout8 out8 0 v=v(x8.pre_p)-v(x8.pre_n)
 Bout16 out16 0 v=v(x16.pre_p)-v(x16.pre_n)
@@ -43,82 +49,26 @@ Bout24 out24 0 v=v(x24.pre_p)-v(x24.pre_n)
 Bout31 out31 0 v=v(x31.pre_p)-v(x31.pre_n)
 
 .control
-save v(x1.gate_p) v(x8.gate_p) v(x16.gate_p) v(x24.gate_p) v(x31.gate_p)
-+ v(out1) v(out8) v(out16) v(out24) v(out31)
+save v(gate1) v(gate8) v(gate16) v(gate24) v(gate31) v(out1) v(out8) v(out16) v(out24) v(out31)
 tran 1p 6n
-* T1
-let gate = v(x1.gate_p)
-let level = gate[0] + 0.632 * (gate[length(gate) - 1] - gate[0])
-meas tran tgate1 when v(x1.gate_p)=$&level rise=1
-let out = v(out1)
-let out_level = (out[0] + out[length(out) - 1]) / 2
-meas tran tout1 when v(out1)=$&out_level rise=1
-let tau1 = tgate1 - 2.0005n
-let delay1 = tout1 - 2.0005n
-let gain1 = (out[length(out) - 1] - out[0]) / 6m
-
-* T8
-let gate = v(x8.gate_p)
-let level = gate[0] + 0.632 * (gate[length(gate) - 1] - gate[0])
-meas tran tgate8 when v(x8.gate_p)=$&level rise=1
-let out = v(out8)
-let out_level = (out[0] + out[length(out) - 1]) / 2
-meas tran tout8 when v(out8)=$&out_level rise=1
-let tau8 = tgate8 - 2.0005n
-let delay8 = tout8 - 2.0005n
-let gain8 = (out[length(out) - 1] - out[0]) / 6m
-
-* T16
-let gate = v(x16.gate_p)
-let level = gate[0] + 0.632 * (gate[length(gate) - 1] - gate[0])
-meas tran tgate16 when v(x16.gate_p)=$&level rise=1
-let out = v(out16)
-let out_level = (out[0] + out[length(out) - 1]) / 2
-meas tran tout16 when v(out16)=$&out_level rise=1
-let tau16 = tgate16 - 2.0005n
-let delay16 = tout16 - 2.0005n
-let gain16 = (out[length(out) - 1] - out[0]) / 6m
-
-* T24
-let gate = v(x24.gate_p)
-let level = gate[0] + 0.632 * (gate[length(gate) - 1] - gate[0])
-meas tran tgate24 when v(x24.gate_p)=$&level rise=1
-let out = v(out24)
-let out_level = (out[0] + out[length(out) - 1]) / 2
-meas tran tout24 when v(out24)=$&out_level rise=1
-let tau24 = tgate24 - 2.0005n
-let delay24 = tout24 - 2.0005n
-let gain24 = (out[length(out) - 1] - out[0]) / 6m
-
-* T31
-let gate = v(x31.gate_p)
-let level = gate[0] + 0.632 * (gate[length(gate) - 1] - gate[0])
-meas tran tgate31 when v(x31.gate_p)=$&level rise=1
-let out = v(out31)
-let out_level = (out[0] + out[length(out) - 1]) / 2
-meas tran tout31 when v(out31)=$&out_level rise=1
-let tau31 = tgate31 - 2.0005n
-let delay31 = tout31 - 2.0005n
-let gain31 = (out[length(out) - 1] - out[0]) / 6m
-
 let tau = vector(5)
-let tau[0] = tau1
-let tau[1] = tau8
-let tau[2] = tau16
-let tau[3] = tau24
-let tau[4] = tau31
 let delay = vector(5)
-let delay[0] = delay1
-let delay[1] = delay8
-let delay[2] = delay16
-let delay[3] = delay24
-let delay[4] = delay31
 let gain = vector(5)
-let gain[0] = gain1
-let gain[1] = gain8
-let gain[2] = gain16
-let gain[3] = gain24
-let gain[4] = gain31
+let index = 0
+foreach k 1 8 16 24 31
+  * gate node: 63 % of its step after the source moves
+  let gate = v(gate$k)
+  let level = gate[0] + 0.632 * (gate[length(gate) - 1] - gate[0])
+  meas tran tgate$k when v(gate$k)=$&level rise=1
+  * preamplifier output: 50 % of its differential step
+  let out = v(out$k)
+  let out_level = (out[0] + out[length(out) - 1]) / 2
+  meas tran tout$k when v(out$k)=$&out_level rise=1
+  let tau[index] = tgate$k - 2.0005n
+  let delay[index] = tout$k - 2.0005n
+  let gain[index] = (out[length(out) - 1] - out[0]) / 6m
+  let index = index + 1
+end
 let tau_max = vecmax(tau)
 let tau_min = vecmin(tau)
 let delay_max = vecmax(delay)

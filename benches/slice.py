@@ -276,6 +276,13 @@ def steady_state(env, netlist, phases, gain=False):
                 "echo clock_to_ck = $&ck_delay",
                 f"let move_after = ck_delay + {MOVE_MARGIN}"]
 
+    def midpoint(phase):
+        lines = []
+        for name in SLICES:
+            lines += [f"let mid{name} = (lo{name} + hi{name}) / 2",
+                      f"alter {phase['swept'](name)} dc = $&mid{name}"]
+        return lines
+
     def decide():
         # q high means the comparator saw its input above threshold, so the bound above moves down
         lines = []
@@ -316,14 +323,10 @@ def steady_state(env, netlist, phases, gain=False):
                     control.append(f"alter {phase['swept'](name)} dc = {phase['away'](name):.6f}")
                 edge = at[0] - read + HOLD_CYCLES * period
                 control += [f"let move_at = {edge:.6e} + move_after", "stop when time = $&move_at", "resume"]
-                for name in SLICES:
-                    control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
-                    control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
+                control += midpoint(phase)
                 control += goto(edge + 2 * period + read)
             else:
-                for name in SLICES:
-                    control.append(f"let mid{name} = (lo{name} + hi{name}) / 2")
-                    control.append(f"alter {phase['swept'](name)} dc = $&mid{name}")
+                control += midpoint(phase)
                 control += goto(at[0] + STEP_CYCLES * period)
             control += decide()
         for name in SLICES:
