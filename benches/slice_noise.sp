@@ -33,10 +33,10 @@ Vdrain_p int_p 0 {vint}
 Vdrain_n int_n 0 {vint}
 Hout_p out_p 0 Vdrain_p 1
 Hout_n out_n 0 Vdrain_n 1
-Xsa_in_p int_p sa_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xsa_in_n int_n sa_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xsa_in_p int_p sa_p tail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xsa_in_n int_n sa_n tail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xsa_switch tail vdd tail_switch 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsa_tail tail_switch vbs 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsa_tail tail_switch vbs 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 
 * The preamplifier's density is read at 100 MHz, above its flicker corner and below its pole,
 * and the StrongARM's at 1 GHz.

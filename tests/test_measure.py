@@ -427,3 +427,21 @@ def test_probe_refuses_a_switch_that_reaches_two_nets(tmp_path):
                        ".ends\n")
     with pytest.raises(measure.MeasureError):
         slice_bench.probed_netlist({"netlist": netlist, "dir": tmp_path})
+
+
+# NOISE DECK
+def test_noise_deck_strongarm_matches_the_slice():
+    """The noise deck copies the StrongARM's pair and tail, which must keep the slice's sizes."""
+    root = Path(__file__).resolve().parent.parent
+
+    def devices(path):
+        found = {}
+        for line in (root / path).read_text().splitlines():
+            fields = line.split(";")[0].split()
+            if fields and fields[0] in ("Xsa_in_p", "Xsa_in_n", "Xsa_switch", "Xsa_tail"):
+                found[fields[0]] = fields[5:]
+        return found
+
+    copied, slice_devices = devices("benches/slice_noise.sp"), devices("cells/slice.sp")
+    assert len(slice_devices) == 4
+    assert copied == slice_devices
