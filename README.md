@@ -26,9 +26,9 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 Every figure below comes from `signoff run signoff/latchtree.toml` and `signoff run
 signoff/slice.toml` in the work tree of commit cc2936e, 2026-12-24 from 00:45 UTC. The
-clean-clone CI run of commit 8636c8a (2026-12-24 from 01:05 UTC, see CI time), whose
-circuits, benches and layout script draw the same slice, gave the same 237 figures to the
-last digit. The slice is drawn, and every bench simulates its extracted netlist (capacitance
+clean-clone CI run of commit 77c392d (2026-12-24 from 01:57 UTC, see CI time), whose
+circuits and layout script are those of cc2936e, gave the same 237 figures to the last
+digit. The slice is drawn, and every bench simulates its extracted netlist (capacitance
 only) in all 31 positions; signoff's own report calls these runs schematic, because the
 configuration is of kind models. The ladder, bias, clock buffer and encoder are simulated as
 schematics. Slice figures are over 12 mismatch samples at each corner; delay figures come
@@ -80,21 +80,21 @@ doc/transfer_ss.png (drawn by scripts/plot_transfer.py from the same run).
 
 ## CI time
 
-The clean-clone run of 8636c8a (`git clone . ../ci-clone && CI=true HOME=$(mktemp -d) bash
-.ci/run`) exited 0 after 941 s, of which 933 s in `signoff run` on 8 cores, and took
-98.5 CPU-minutes (97.4 user, 1.1 system), against 45 minutes and 200 CPU-minutes. Both
+The clean-clone run of 77c392d (`git clone . ../ci-clone && CI=true HOME=$(mktemp -d) bash
+.ci/run`) exited 0 after 910 s, of which 904 s in `signoff run` on 8 cores, and took
+94.6 CPU-minutes (93.4 user, 1.2 system), against 45 minutes and 200 CPU-minutes. Both
 configurations ended SIGNOFF OPEN. The adc and slice benches print each ngspice run's wall
 and CPU time to their logs, which the table sums; the times of the plain decks are the spans
 from each deck to its log, and their CPU time is at most that, because ngspice runs on one
-thread. Every whole-circuit run took 195 to 388 s, inside the 8 minutes budgeted for one.
+thread. Every whole-circuit run took 195 to 373 s, inside the 8 minutes budgeted for one.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
-| adc | 4: tt, ss, ff, and tt at 500 MS/s, each a calibration and a ramp | 446 to 677 | 41.2 |
-| slice | 36: 12 samples at tt, ss and ff | 64 to 72 | 45.8 |
-| delay | 3: ss at -20 and 100 C, ff | 218 to 226 | at most 11.1 |
-| encoder | 4: tt, ss, ff, and ss at 100 C | 69 to 77 | at most 4.9 |
-| preamp | 3 | 16 to 17 | at most 0.8 |
+| adc | 4: tt, ss, ff, and tt at 500 MS/s, each a calibration and a ramp | 439 to 642 | 39.5 |
+| slice | 36: 12 samples at tt, ss and ff | 60 to 72 | 44.1 |
+| delay | 3: ss at -20 and 100 C, ff | 212 to 218 | at most 10.7 |
+| encoder | 4: tt, ss, ff, and ss at 100 C | 72 to 76 | at most 4.9 |
+| preamp | 3 | 15 to 16 | at most 0.8 |
 | clkbuf, ladder, bias | 2, 1, 3 | 0 to 2 | at most 0.1 |
 
 ## Tools
