@@ -72,6 +72,22 @@ def comparator_delays(time, wave, vdd, samples):
     return delays
 
 
+def output_window(time, wave, names, vdd, first):
+    """Earliest and latest move of the named outputs after the CLK edge that starts their
+    cycle, over the cycles from the given one on. The logic's flow takes these as the
+    outputs' input delays."""
+    edges = measure.crossings(time, wave["clk"], vdd / 2, rising=True)
+    moves = []
+    for index in range(first, edges.size - 1):
+        start, stop = edges[index], edges[index + 1]
+        for name in names:
+            moves += [t - start for rising in (True, False)
+                      for t in measure.crossings(time, wave[name], vdd / 2, rising) if start < t < stop]
+    if not moves:
+        raise measure.MeasureError(f"none of {', '.join(names)} moved")
+    return min(moves), max(moves)
+
+
 def tail_headroom(time, wave, vdd, samples, after):
     """Smallest drain voltage of slice 1's preamplifier tail source, whose source is VSS, a fixed time after CK rises."""
     rises = measure.crossings(time, wave["ck"], vdd / 2, rising=True)
@@ -111,8 +127,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     worst_valid, spreads, errors, decisions, headroom, kicks = 0.0, [], 0, [], [], []
     judged = range(FIRST_JUDGED, len(EXPECTED))
+    windows = {"q": [], "b": []}
     for run in RUNS:
         time, wave = measure.read_wrdata(folder / run, NAMES)
+        windows["q"] += output_window(time, wave, [f"{side}{k}" for k in SLICES for side in ("q", "qb")], vdd,
+                                      FIRST_JUDGED)
+        windows["b"] += output_window(time, wave, [f"b{j}" for j in range(5)], vdd, FIRST_JUDGED)
         headroom.append(tail_headroom(time, wave, vdd, NEAR_T1, HEADROOM_AFTER))
         kicks.append(kick(time, wave["ck"], {name: wave[name] for name in KICK_NODES}, vdd, judged))
         for sample in comparator_delays(time, wave, vdd, len(EXPECTED))[FIRST_JUDGED:]:
@@ -137,6 +157,9 @@ def main():
     print(f"comparator_delay_ns = {max(decisions) * 1e9:.4f}")
     print(f"tail_headroom_mv = {min(headroom) * 1e3:.1f}")
     print(f"kick_mv = {max(kicks) * 1e3:.4f}")
+    print(f"q_change_ns = {min(windows['q']) * 1e9:.4f}")
+    print(f"q_valid_ns = {max(windows['q']) * 1e9:.4f}")
+    print(f"b_change_ns = {min(windows['b']) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

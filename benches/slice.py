@@ -21,7 +21,6 @@ CAL_SWITCH_GATES = {"en_cal", "en_cal_b"}   # gate nets of the switch that feeds
 # decks: 23 fF of charge over VDD drawn from CK on a rising edge, and the bias lines'
 # capacitance at 30 MHz with VIN and VTAP at 1.0 V, 95 fF on VBN, 22 fF (CK low) and 23 fF
 # (CK high) on VBS, 12 fF on VCAS.
-IDLE_SLICES = 28
 IDLE_CK_LOAD = 23e-15
 IDLE_VBN_LOAD = 95e-15
 IDLE_VBS_LOAD = 23e-15
@@ -112,9 +111,10 @@ def noise_mv(env):
 
 
 # COMMON CIRCUIT
-def analog(env, netlist):
+def analog(env, netlist, slices=SLICES, ramp=False):
     period = env["period"]
     high = period / 2 - 100e-12
+    idle = 31 - len(slices)
     lines = [
         f".include {env['header']}",
         f".include {netlist}",
@@ -127,16 +127,16 @@ def analog(env, netlist):
         "Rvrefl vrefl_src vrefl 10",
         "Xladder vrefh vrefl " + " ".join(f"t{k}" for k in range(1, 32)) + " 0 ladder",
         "Xbias vbn vbs vcas vdd 0 bias",
-        f"* estimated gate load of the {IDLE_SLICES} idle slices",
-        f"Cvbn_idle vbn 0 {IDLE_SLICES * IDLE_VBN_LOAD:.3e}",
-        f"Cvbs_idle vbs 0 {IDLE_SLICES * IDLE_VBS_LOAD:.3e}",
-        f"Cvcas_idle vcas 0 {IDLE_SLICES * IDLE_VCAS_LOAD:.3e}",
+        f"* estimated gate load of the {idle} idle slices",
+        f"Cvbn_idle vbn 0 {idle * IDLE_VBN_LOAD:.3e}",
+        f"Cvbs_idle vbs 0 {idle * IDLE_VBS_LOAD:.3e}",
+        f"Cvcas_idle vcas 0 {idle * IDLE_VCAS_LOAD:.3e}",
         "",
         "* CLOCK",
         f"Vclk clk_src 0 pulse(0 {{vdd}} 0 100p 100p {high:.4e} {period:.4e})",
         "Rclk clk_src clk 50",
         "Xclkbuf clk ck ckl vdd 0 clkbuf",
-        f"Cck_idle ck 0 {IDLE_SLICES * IDLE_CK_LOAD:.3e}",
+        f"Cck_idle ck 0 {idle * IDLE_CK_LOAD:.3e}",
         "Cckl ckl 0 50f",
         "",
         "* VIN SOURCE",
@@ -144,13 +144,16 @@ def analog(env, netlist):
         "Vdirect direct 0 dc 0",
         ".model direct_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1e12",
     ]
-    for name, tap in SLICES.items():
+    if ramp:
+        lines += triangle_sources(period)
+    for name, tap in slices.items():
         tp = " ".join(f"tp{name}{j}" for j in (3, 2, 1, 0))
         tn = " ".join(f"tn{name}{j}" for j in (3, 2, 1, 0))
+        level = [f"Vvin{name} vin{name}_dc 0 dc 1", f"Bramp{name} vin{name}_src vin{name}_dc v = {TRIANGLE}"]
         lines += [
             "",
             f"* SLICE AT T{tap}",
-            f"Vvin{name} vin{name}_src 0 dc 1",
+            *(level if ramp else [f"Vvin{name} vin{name}_src 0 dc 1"]),
             f"Rvin{name} vin{name}_src vin{name} {VIN_SHARE[0]}",
             f"Svin{name} vin{name}_src vin{name} direct 0 direct_switch",
             f"Cvin{name} vin{name} 0 {VIN_SHARE[1]}",
@@ -159,6 +162,29 @@ def analog(env, netlist):
             f"Cqb{name} qb{name} 0 10f",
         ]
     return "\n".join(lines) + "\n"
+
+
+# TRIANGLE AT VIN
+# A triangle of RAMP_SLOPE that passes its level at every CLK edge, rising at one edge and
+# falling at the next, with its turns midway between the edges. Each decision sees VIN
+# slewing as a full-scale sine does at its zero crossing, and nothing jumps while the
+# comparators decide. The nodes carry ns and V/ns, because seconds as volts fall under the
+# solver's tolerances.
+RAMP_SLOPE = 0.055                  # V/ns, 31.07 MHz at -0.5 dBFS
+TRIANGLE = "v(ramp_slope) * (v(ramp_half) - abs(v(ramp_phase) - 2 * v(ramp_half)))"
+
+
+def triangle_sources(period):
+    cycle = period * 1e9
+    return [
+        "",
+        "* TRIANGLE: slope in V/ns, rising crossing and phase in ns",
+        "Vramp_slope ramp_slope 0 dc 0",
+        "Vramp_origin ramp_origin 0 dc 0",
+        f"Vramp_half ramp_half 0 dc {cycle / 2:.6g}",
+        f"Bramp_phase ramp_phase 0 v = (time * 1e9 - v(ramp_origin) + {cycle / 2:.6g}) - {2 * cycle:.6g} * "
+        f"floor((time * 1e9 - v(ramp_origin) + {cycle / 2:.6g}) / {2 * cycle:.6g})",
+    ]
 
 
 # CALIBRATION
@@ -221,7 +247,7 @@ def trim_codes(text):
 
 
 # THRESHOLDS
-def steady_state(env, netlist, phases, gain=False):
+def steady_state(env, netlist, phases, gain=False, slices=SLICES, run=None):
     """Bisect each phase's swept source for every slice at once, in one continuous transient.
 
     The run stops just after a clock edge, before CK rises at the slices, and reads each
@@ -241,10 +267,10 @@ def steady_state(env, netlist, phases, gain=False):
     # ngspice keeps a vector in the plot that was current when it was first made, so every
     # loop variable is made before the first analysis to live in the constant plot
     control = []
-    for name in SLICES:
+    for name in slices:
         control += [f"let {variable}{name} = 0" for variable in ("lo", "hi", "mid", "dec", "first", "last")]
         control += [f"let {phase['label']}{name} = 0" for phase in phases]
-    saved = [f"v(q{name})" for name in SLICES] + [f"v(t{tap})" for tap in SLICES.values()]
+    saved = [f"v(q{name})" for name in slices] + [f"v(t{tap})" for tap in slices.values()]
     saved += ["v(clk)", "v(ck)"]
 
     def goto(time):
@@ -253,32 +279,33 @@ def steady_state(env, netlist, phases, gain=False):
 
     # preamplifier gain from operating points with CK low and CAL low, VIN either side of its tap
     if gain:
-        for name in SLICES:
+        for name in slices:
             control += [f"let above{name} = 0", f"let below{name} = 0"]
         control.append("op")
-        for name, tap in SLICES.items():
+        for name, tap in slices.items():
             control += [f"let above{name} = v(t{tap}) + {GAIN_PROBE}", f"let below{name} = v(t{tap}) - {GAIN_PROBE}"]
         for label in ("above", "below"):
-            control += [f"alter vvin{name} dc = $&{label}{name}" for name in SLICES]
+            control += [f"alter vvin{name} dc = $&{label}{name}" for name in slices]
             control.append("op")
-            for name, tap in SLICES.items():
+            for name, tap in slices.items():
                 control += [f"let g{label}{name} = v(x{name}.pre_p) - v(x{name}.pre_n)",
                             f"let i{label}{name} = v(vin{name}) - v(t{tap})",
                             f"echo gain_out_{label}{name} = $&g{label}{name}",
                             f"echo gain_in_{label}{name} = $&i{label}{name}"]
-        control += [f"alter vvin{name} dc = 1" for name in SLICES]
+        control += [f"alter vvin{name} dc = 1" for name in slices]
 
     at[0] += SETTLE_CYCLES * period
     control += ["save " + " ".join(saved), f"stop when time = {at[0]:.6e}", "TRAN_PLACEHOLDER"]
-    control += [f"let tap{name} = v(t{tap})[length(v(t{tap})) - 1]" for name, tap in SLICES.items()]
-    control += [f"echo bisect_tap{name} = $&tap{name}" for name in SLICES]
+    control += [f"let tap{name} = v(t{tap})[length(v(t{tap})) - 1]" for name, tap in slices.items()]
+    control += [f"echo bisect_tap{name} = $&tap{name}" for name in slices]
     control += [f"meas tran ck_delay trig v(clk) val={vdd / 2} rise=1 targ v(ck) val={vdd / 2} rise=1",
                 "echo clock_to_ck = $&ck_delay",
                 f"let move_after = ck_delay + {MOVE_MARGIN}"]
+    ramp = any("ramp" in phase for phase in phases)
 
     def midpoint(phase):
         lines = []
-        for name in SLICES:
+        for name in slices:
             lines += [f"let mid{name} = (lo{name} + hi{name}) / 2",
                       f"alter {phase['swept'](name)} dc = $&mid{name}"]
         return lines
@@ -286,7 +313,7 @@ def steady_state(env, netlist, phases, gain=False):
     def decide():
         # q high means the comparator saw its input above threshold, so the bound above moves down
         lines = []
-        for name in SLICES:
+        for name in slices:
             lines += [f"let dec{name} = v(q{name})[length(v(q{name})) - 1]",
                       f"if dec{name} > {vdd / 2}",
                       f"  let hi{name} = mid{name}",
@@ -300,7 +327,14 @@ def steady_state(env, netlist, phases, gain=False):
         start = at[0]
         control.append(f"alter vcal dc = {vdd if phase['cal'] else 0}")
         control.append(f"alter vdirect dc = {1 if phase.get('direct') else 0}")
-        for name in SLICES:
+        if ramp:
+            # the decision read in each step is the sample at the edge after the one the step
+            # starts at, so the triangle crosses rising or falling there
+            settle = phase.get("settle", SETTLE_CYCLES)
+            edge = start + (settle + 1) * period - read + 0.05e-9 - (period if phase.get("ramp", 0) < 0 else 0)
+            control.append(f"alter vramp_slope dc = {abs(phase.get('ramp', 0)) * RAMP_SLOPE}")
+            control.append(f"alter vramp_origin dc = {edge * 1e9:.6f}")
+        for name in slices:
             trim = phase["trim"][name]
             for j in range(4):
                 up = vdd if trim > 0 and (trim >> j) & 1 else 0
@@ -319,7 +353,7 @@ def steady_state(env, netlist, phases, gain=False):
             control += goto(at[0] + phase.get("settle", SETTLE_CYCLES) * period)
         for _ in range(phase["steps"]):
             if "away" in phase:
-                for name in SLICES:
+                for name in slices:
                     control.append(f"alter {phase['swept'](name)} dc = {phase['away'](name):.6f}")
                 edge = at[0] - read + HOLD_CYCLES * period
                 control += [f"let move_at = {edge:.6e} + move_after", "stop when time = $&move_at", "resume"]
@@ -329,7 +363,7 @@ def steady_state(env, netlist, phases, gain=False):
                 control += midpoint(phase)
                 control += goto(at[0] + STEP_CYCLES * period)
             control += decide()
-        for name in SLICES:
+        for name in slices:
             control += [f"let {label}{name} = (lo{name} + hi{name}) / 2",
                         f"echo bisect_{label}{name} = $&{label}{name}",
                         f"echo window_{label}{name} = $&first{name} $&last{name}"]
@@ -340,23 +374,23 @@ def steady_state(env, netlist, phases, gain=False):
     stop = at[0] + 0.1 * period
     control[control.index("TRAN_PLACEHOLDER")] = f"tran 50p {stop:.6e}"
     sources = []
-    for name in SLICES:
+    for name in slices:
         for j in range(4):
             sources += [f"Vtp{name}{j} tp{name}{j} 0 dc 0", f"Vtn{name}{j} tn{name}{j} 0 dc 0"]
-    deck = ("* slice thresholds in the clocked steady state\n" + analog(env, netlist)
+    deck = ("* slice thresholds in the clocked steady state\n" + analog(env, netlist, slices, ramp)
             + "\n* TRIMS AND MODE\n" + "\n".join(sources) + "\nVcal cal 0 dc 0\n"
             + noise_source(env, 0.0)
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    run = "thresholds" if gain else "trimmed"
+    run = run or ("thresholds" if gain else "trimmed")
     print(f"{run}: cycles a phase " + ", ".join(f"{label} {count:.0f}" for label, count in cycles.items()),
           file=sys.stderr)
     log = spice.run(env["dir"] / run, run, deck, cycles=stop / period)
 
-    names = [f"tap{name}" for name in SLICES] + [f"{phase['label']}{name}" for phase in phases for name in SLICES]
+    names = [f"tap{name}" for name in slices] + [f"{phase['label']}{name}" for phase in phases for name in slices]
     values = figures(log, [f"bisect_{name}" for name in names])
     result = {name: values[f"bisect_{name}"] for name in names}
     for phase in phases:
-        for name, tap in SLICES.items():
+        for name, tap in slices.items():
             where = f"sample {env.get('sample', 'unknown')}, T{tap}"
             on_edge(phase, log, f"{phase['label']}{name}", result[f"{phase['label']}{name}"], where)
     delay = figures(log, ["clock_to_ck"])["clock_to_ck"]
@@ -366,7 +400,7 @@ def steady_state(env, netlist, phases, gain=False):
                                    "quarter period that the reads and steps assume")
     if gain:
         keys = [f"gain_{side}_{label}{name}" for side in ("out", "in") for label in ("above", "below")
-                for name in SLICES]
+                for name in slices]
         result.update(figures(log, keys))
     return result
 
@@ -390,9 +424,9 @@ def conversion_phase(label, trim, centre, width, steps, direct=False):
             "fixed_value": lambda name: 0}
 
 
-def step_phase(label, centre, width, steps, away):
+def step_phase(label, centre, width, steps, away, slices=SLICES):
     # the hold away from the tap settles the circuit, so the phase starts without idle cycles
-    phase = conversion_phase(label, {name: 0 for name in SLICES}, centre, width, steps)
+    phase = conversion_phase(label, {name: 0 for name in slices}, centre, width, steps)
     phase.update({"away": away, "settle": 0})
     return phase
 

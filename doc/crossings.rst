@@ -37,10 +37,11 @@ block's shortest bench once, without mismatch, where these extremes are crossed:
 The configuration is crossings/latchtree_crossings.toml. It includes signoff/latchtree.toml,
 so each bench is judged by the same rows, and rows held at -20 and 100 C run at both ends
 whatever the corner's own temperature. The figures below are from `signoff sim` of each
-bench at each corner, with the commands of the crossings target, on 2026-12-24 from 00:20
-UTC (commit 763abc8), the bias and slice benches again from 00:45 UTC with the bias of
-commit cc2936e. The slice bench simulates the extracted slice, and the other blocks
-are schematics.
+bench at each corner, from `make crossings` on 2026-12-24 from 04:13 UTC in the work tree
+whose drawing of the slice has the trim rows with dummies (the tree of the commit that added
+the model). The slice bench simulates the extracted slice, and the other blocks are
+schematics. The clock buffer, encoder, ladder and bias gave the same figures as on the
+earlier drawing.
 
 Results
 -------
@@ -92,15 +93,15 @@ Results
      - 0
    * - slice
      - trim_step, 1.0 to 2.2 mV
-     - 1.82 to 2.06
+     - 1.93 to 2.19
      - **3.56 to 4.06**
      - **2.18 to 2.44**
-     - **2.94 to 3.06**
+     - **3.06 to 3.19**
    * - slice
      - trim_range, at least 14.4 mV
      - 18.1
-     - 31.6
-     - 21.4
+     - 30.4
+     - 20.3
      - 23.7
    * - slice
      - residual_offset, at most 4 mV
@@ -111,8 +112,8 @@ Results
    * - slice
      - cal_to_conversion, at most 1 mV
      - 0.08
-     - 0.37
-     - 0.06
+     - 0.32
+     - 0.10
      - 0.22
    * - slice
      - settle_error, at most 1.9 mV

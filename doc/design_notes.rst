@@ -286,6 +286,66 @@ Benches and co-simulation
   run, the clean-clone CI run of 2026-12-23 from 07:13 took 30 minutes and 198 CPU-minutes,
   against 58 minutes before. The README's CI table gives each bench's share.
 
+Real-number model
+-----------------
+
+model/latchtree_model.sv gives each comparator the threshold of its tap, offset and trim
+law, a kept share of the previous sample, an effective sampling instant, a decision time
+that grows with the log of 1/overdrive and the noise estimate, around the real RTL and a
+fat tree encoder written as the gates are. benches/model.py measures these on the extracted
+slice at each corner and sample: the offset, trim law and kept share at T1, T16 and T31 in
+one clocked run, the sampling instants at T1, T8, T16, T24 and T31 in a second, the decision
+time in a third, the taps at DC and the noise from the .noise deck. The items below are from
+building it; figures are from the model bench at the corner named without mismatch.
+
+* The first sampling-instant run slewed VIN as a sawtooth that jumped back 0.22 V just after
+  CK rose. Every bisection ended at its window's edge. Saved nodes of the slice at T16 showed
+  the preamplifier's output still moving 0.2 ns after CK, where the jump reached it before
+  the StrongARM had decided. A triangle that passes its level at each CLK edge, rising at one
+  and falling at the next, has no jump while the comparators decide, and it replaced the
+  sawtooth.
+* The effective instant lies 0.42 to 0.46 ns before the CLK edge at tt, although CK reaches
+  the slices 0.34 ns after it. The preamplifier's output saturates when VIN is about 0.1 V
+  from its tap and leaves saturation late on a slewing input, so a comparator decides on what VIN was about
+  0.8 ns before CK rises. The model reads VIN through a transport delay of the earliest
+  instant for this reason. The instants spread by about 45 ps along the ladder at tt.
+* A trim law with two parameters a side (a first step and a knee, through codes 1 and 15)
+  put the model's transitions at codes +5 and -9 up to 0.13 LSB from the transistors' at tt,
+  with the model too high at +5 and too low at -9 on every slice. Fitted through codes 1, 8
+  and 15 with a third parameter, bit 0 counts as 1.47 to 1.58 units on every slice at tt
+  (its switch and wiring against one unit capacitor), and the error fell to 0.03 LSB. This
+  heavy bit 0 is also part of why the first trim step lies above its window.
+* A decision-time run that started at 0.3 mV of overdrive failed at ff. Its saved Q nodes
+  showed the slice at T1 staying low at +0.3 mV, while T16 toggled at every edge and T1
+  itself toggled from 1 mV on. The threshold that the run aims at is known only to 0.3 mV
+  from its bisection, so the run now starts at 1 mV.
+
+Logic bench and flow
+--------------------
+
+The logic bench (benches/logic.py) runs the model with the parameter files of tt, ss and ff
+around the real RTL, and latchtree_logic on its own against a search written in the
+testbench. The flow (flow/run_flow.py) runs the stock OpenROAD flow on sky130hd to routing
+and times the result with its extracted parasitics at ss_n40C_1v60 and ff_n40C_1v95 with a
+5 % derate. At 1.60 V the cells are slower cold than hot, so the -40 C view stands for the
+macro's cold end. Figures are from flow runs on 2026-12-24 unless a run is named.
+
+* The model's votes are almost always unanimous, so the runs around the model could not see
+  a majority taken at three votes of seven. The directed run, with three or four ones in
+  each window of seven votes, is what catches the planted fault (4455 failures).
+* With the trim words and CAL due 3 ns after CLK in the same cycle, setup missed by 0.39 ns:
+  the cal register's clock arrives 1.38 ns after CLK and its output drives 150 fF along the
+  column. Port buffers of another kind, tighter clock clusters and a denser floorplan moved
+  it by at most 0.03 ns. The search follows every change of a trim word with a decision that
+  it discards, and CAL's fall with two, so the words have two cycles, and the constraint now
+  says so. Setup then missed by 16 ps on q, where the flow had padded the q inputs by about
+  1.2 ns at ss for hold.
+* The q and b windows had come from the plan's budgets, q changing 0.15 ns after CLK at the
+  earliest. The delay bench's waveforms at ff showed Q moving no earlier than 0.74 ns and B
+  no earlier than 1.15 ns, so the flow now takes the bench's windows (Q 0.7 to 1.6 ns, B 1.1
+  to 2.2 ns) and the delay bench holds the circuit to them (rows q_change, q_valid, b_change
+  and b_valid). Setup is met by 8.5 ps and hold by 132 ps.
+
 Slice layout
 ------------
 
@@ -309,7 +369,26 @@ dummies at both ends, and the logic row on top. The items below are from buildin
 * Magic extracts each 20 um load bar as its own resistor, puts a whole net's diffusion on
   one finger and keeps shorted dummies; layout/reduce_extracted.py joins the bars into one
   resistor of the schematic's size, drops the dummies and keeps the junctions on their nets.
-* The trim switch strips still have no dummy fingers at their ends.
+* The trim switch rows first had one short strip a bit with no dummies. The four bits now
+  share one nfet and one pfet diffusion, each bit a strip of 2^k fingers, with a dummy
+  shorted to int_p between strips and at the inner end. Bit 0's trim node ends the row on
+  the outside without a dummy: a dummy held off there (gate and outer column on a butted
+  tie) added 0.26 to 0.30 fF of overlap to the 1-unit node (an AC deck at tt) and raised
+  the first trim step at tt from 2.43 to 2.81 mV (slice bench, signoff sim at tt without
+  mismatch). Without it the step reads 2.56 to 2.94 mV. The slice keeps its size.
+* layout/reduce_extracted.py counted a whole net's diffusion twice where Magic merged the two
+  terminals of a device with drain and source on one net (ptail's junction read 34.6 against
+  18.8 um2), and gave a shorted dummy's junction to whichever device Magic listed first, so
+  int_p's went to a switch and int_n's to the pair (offset at T1 0.149 against 0.305 mV at
+  tt). The whole value is now taken as the net's total, and a dummy's junction goes to the
+  widest device of its own model on both twins. The old drawing with the fixed reduction
+  gives the same slice-bench figures at tt.
+* Every change to the drawing reorders the extracted devices, and with them the mismatch
+  draws of each fixed seed, so the 12 samples of a row are a new set after each change. With
+  the trim rows redrawn, the untrimmed mean at ff moved from within 1 mV to -1.30 mV and the
+  sigma from 3.63 to 3.85 mV (slice bench, signoff sim at ff, 12 samples). With a sigma of
+  3.8 mV the standard error of a 12-sample mean is 1.1 mV, so offset_mean cannot be told
+  from zero by 12 samples, and it is listed as missed with that reason.
 
 The paragraphs below describe the drawings of the sampled front end.
 

@@ -9,8 +9,7 @@ F1 to F5, the review of the drawn slice added M1 to M6 and a reading of the new 
 added N1 to N4. The front end that R2, L1, L4 and F2 were written against (sampling gates
 on CKS) was replaced after M1 by a static calibration mux and a cascoded preamplifier. The
 figures of each row are in the README's table of results, and a row that is not met is on
-signoff/pending with its figure and reason. "Later" marks a test that belongs to work not
-built yet; each such item is on signoff/pending.
+signoff/pending with its figure and reason.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +58,8 @@ built yet; each such item is on signoff/pending.
      - medium
      - rtl/latchtree_logic.sv holds the synchroniser, the search and the output register,
        and the core exports CKL.
-     - The adc bench reads every code from D. The reset test of the logic is later.
+     - The adc bench reads every code from D. The logic bench (benches/logic.py) checks that D
+       is B registered and runs the reset test, rows logic_bench and logic_reset.
    * - R6
      - The slow-corner delay had no margin, and trims at zero never time the heaviest node.
      - medium
@@ -70,8 +70,9 @@ built yet; each such item is on signoff/pending.
      - Aperture spread along the ladder could take SNDR under 28 dB.
      - medium
      - CKS sets one sampling instant for every slice, the biased tail evens the windows.
-     - preamp bench, row mux_spread (100 ps at ss, -20 C) over T1, T8, T16, T24 and T31. The
-       model's sampling instants and sndr_model are later.
+     - preamp bench, row mux_spread (100 ps at ss, -20 C) over T1, T8, T16, T24 and T31; the
+       model bench measures each effective sampling instant (C2) and row sndr_model judges
+       the SNDR with them.
    * - R8
      - The residual bound left no room for noise or weight error.
      - medium
@@ -82,7 +83,8 @@ built yet; each such item is on signoff/pending.
      - The CI budget left out the planted faults.
      - medium
      - Mismatch rows at 12 samples, runs budgeted by cycle count, faults on short benches.
-     - CI prints its wall time; the README records it. The faults themselves are later.
+     - CI prints its wall time; the README records it. The four planted faults rerun the
+       clock buffer, the slice's LVS, the model's ladder part and the logic bench.
    * - R10
      - NMOS trim switches cannot connect a node that starts at VDD.
      - medium
@@ -96,14 +98,19 @@ built yet; each such item is on signoff/pending.
      - medium
      - CKL's delay is budgeted from the clock buffer's runs (0.12 ns at ff to 0.21 ns at
        ss) and the flow is to take it as source latency from the CLK pin.
-     - Later: the flow's hold row. The figures come from benches/clkbuf_tb.sp.
+     - flow/constraint.sdc enters CKL's lag as source latency and times Q and B against a
+       virtual clock at the CLK pin, rows flow_setup and flow_hold. The model bench measures
+       CKL's lag at each corner. The figures come from benches/clkbuf_tb.sp.
    * - C2
      - No transistor bench slews VIN fast, so a sampling-switch lag near mid-range at ss can
        cost about 0.8 dB of SNDR unseen.
      - medium
      - Measure the effective sampling instant with VIN slewing both ways at 55 mV/ns at
        T1, T8, T16, T24 and T31, and use these in the model.
-     - Later, with the model.
+     - model bench (benches/model.py): a triangle at VIN of 55 mV/ns that passes its level
+       at each CLK edge gives the instant at T1, T8, T16, T24 and T31 at each corner and
+       sample, and the model uses them per tap; row sndr_model. The instants lie 0.40 to 0.50
+       ns before the CLK edge (doc/design_notes.rst, real-number model).
    * - C3
      - The residual budget left out the 1 mV calibration-to-conversion shift, so the
        offset in conversion could reach 4.8 mV with every sub-budget met.
@@ -229,7 +236,9 @@ built yet; each such item is on signoff/pending.
      - Every twin within about 0.1 fF in the extraction, dummies at the ends of the
        matched strips.
      - signoff/slice.toml (DRC, LVS, extraction); the extracted twin capacitances in
-       doc/design_notes.rst; slice bench row offset_mean on the extracted slice.
+       doc/design_notes.rst; slice bench row offset_mean on the extracted slice. The trim
+       switch rows have dummies at every end but bit 0's outer one, where a dummy raised the
+       first trim step by 0.3 mV (doc/design_notes.rst, slice layout).
    * - M4
      - CI took 239 CPU-minutes.
      - medium

@@ -183,13 +183,23 @@ def reduce(extracted, ports, lump_below=0.0, keep=(), keep_below=0.0, ground="VS
     merged = {}
     order = []
     spare = defaultdict(lambda: [0.0, 0.0])
+    wholes = {}
     for model, drain, gate, source, bulk, params in mosfets:
         junctions = ((drain, params.get("ad", 0.0), params.get("pd", 0.0)),
                      (source, params.get("as", 0.0), params.get("ps", 0.0)))
+        # Magic gives a device whose two sides are one net a single terminal, which carries one
+        # side's share; the other side reads 0 or, the first time the net is met, the net's
+        # whole diffusion, most of which its other devices already carry. The whole becomes
+        # the net's total below, so it is not counted twice.
+        if drain == source and drain != bulk:
+            share, whole = sorted(junctions[k][1:] for k in (0, 1))
+            if share[0] > 0 and whole[0] > share[0]:
+                wholes[(drain, polarity(model), bulk)] = (*whole, model)
+                junctions = ((drain, *share), (source, 0.0, 0.0))
         if drain == gate == source:
             for net, area, perimeter in junctions:
-                spare[(net, polarity(model), bulk)][0] += area
-                spare[(net, polarity(model), bulk)][1] += perimeter
+                spare[(net, model, bulk)][0] += area
+                spare[(net, model, bulk)][1] += perimeter
             continue
         ends = tuple(sorted((drain, source)))
         key = (model, gate, bulk, ends, round(params["l"], 4))
@@ -202,12 +212,26 @@ def reduce(extracted, ports, lump_below=0.0, keep=(), keep_below=0.0, ground="VS
         for net, area, perimeter in junctions:
             device["area"][net] += area
             device["perimeter"][net] += perimeter
-    for (net, kind, bulk), (area, perimeter) in spare.items():
+    for (net, kind, bulk), (area, perimeter, model) in wholes.items():
+        shares = [merged[key] for key in order if polarity(key[0]) == kind and key[2] == bulk]
+        shares += [{"area": {net: junction[0]}, "perimeter": {net: junction[1]}}
+                   for (other, dummy, body), junction in spare.items()
+                   if other == net and polarity(dummy) == kind and body == bulk]
+        missing = (area - sum(share["area"].get(net, 0.0) for share in shares),
+                   perimeter - sum(share["perimeter"].get(net, 0.0) for share in shares))
+        if min(missing) < -1e-9:
+            raise NetlistError(f"the whole diffusion of {net} is less than its devices' shares")
+        spare[(net, model, bulk)][0] += missing[0]
+        spare[(net, model, bulk)][1] += missing[1]
+    # a dummy's junction goes to the widest device of its own model on the net, so that twin
+    # nets, whose devices Magic lists in different orders, get the same host
+    for (net, model, bulk), (area, perimeter) in spare.items():
         if net == bulk or area == perimeter == 0:
             continue
-        host = next((key for key in order if polarity(key[0]) == kind and key[2] == bulk and net in key[3]), None)
-        if host is None:
+        hosts = [key for key in order if polarity(key[0]) == polarity(model) and key[2] == bulk and net in key[3]]
+        if not hosts:
             raise NetlistError(f"a shorted dummy's junction on {net} has no device to go to")
+        host = min(hosts, key=lambda key: (key[0] != model, -merged[key]["w"]))
         merged[host]["area"][net] += area
         merged[host]["perimeter"][net] += perimeter
 

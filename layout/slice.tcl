@@ -178,15 +178,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# poly contact, long side vertical (v) or horizontal (h)
+# poly contact, long side vertical (v) or horizontal (h); g keeps the poly vertical and turns
+# the li across it, for a contact on a finger between two column contacts
 proc pcon {x y {dir v}} {
-    if {$dir eq "v"} {
-        rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-        rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
-        rect locali [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
+    lassign [expr {$dir eq "h" ? {0.165 0.135} : {0.135 0.165}}] px py
+    lassign [expr {$dir eq "v" ? {0.085 0.165} : {0.165 0.085}}] lx ly
+    rect poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    rect locali [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
     rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
@@ -792,13 +790,16 @@ proc nand {x0 a b out mid wn wp} {
 }
 
 # TRIM BANK ROWS
-# Each bit has its own nfet and pfet switch strip straight above its inverter, first column
-# on int_p under the pfet gate contact. The nfet gates are contacted below their strip, the
-# pfet gates above; the strips' columns are joined between them, where metal 1 carries int_p
-# (p_y) and each bit's trim node (t_y).
+# The four bits' switches share one nfet and one pfet diffusion, bit 0 at the outer end, each
+# bit a strip of 2^k fingers alternating int_p (P) and its trim node (t). A dummy shorted to
+# int_p parts the strips and ends the row inside. Bit 0 is turned round, so its trim node ends
+# the row outside with no dummy: even a dummy held off there added 0.28 fF of overlap to the
+# 1-unit node and raised the first trim step by 0.3 mV. Each bit's inverter sits under the
+# finger that takes its gate contacts.
 set nb_y 29.66
 set sn_y 29.95
 set p_y 30.6
+set dum_y 30.885
 set t_y 31.1
 set sp_y 31.4
 set pb_y 32.15
@@ -809,40 +810,65 @@ set bv_y 34.3
 set bal_y 34.6
 set bb_y 35.4
 set nand_x -6.3
-set inv_x {-13.1 -11.965 -10.39 -7.935}
+set trim_x -12.29
 set tp_y {25.85 26.3 26.75 27.2}
 
+# row items and the bit of each
+set row {t g P}
+set owner_of {0 0 0}
+foreach k {1 2 3} {
+    lappend row D P
+    lappend owner_of - $k
+    for {set j 0} {$j < (1 << $k)} {incr j} {
+        lappend row g [expr {$j % 2 ? "P" : "t"}]
+        lappend owner_of $k $k
+    }
+}
+lappend row D P
+lappend owner_of - -
+
 foreach mx {1 -1} {
-    foreach k {0 1 2 3} x0 $inv_x ty $tp_y {
-        inverter $x0 [nm TP$k] [nm trim_p${k}_b] 0.42 0.42
-        set n [expr {1 << $k}]
-        set items {}
-        for {set j 0} {$j < $n} {incr j} {
-            lappend items [expr {$j % 2 ? "t" : "P"}] g
+    set rc [strip nmos x $trim_x $sn_y 0.42 0.15 $row]
+    strip pmos x $trim_x $sp_y 0.42 0.15 $row
+    set gates [dict create]
+    set ts [dict create]
+    foreach item $row owner $owner_of c $rc {
+        switch -- $item {
+            g {dict lappend gates $owner $c}
+            t {dict lappend ts $owner $c}
         }
-        lappend items [expr {$n % 2 ? "t" : "P"}]
-        set xs [expr {$x0 + 0.44}]
-        set nc [strip nmos x $xs $sn_y 0.42 0.15 $items]
-        set pc [strip pmos x $xs $sp_y 0.42 0.15 $items]
-        set gates {}
-        set ts {}
-        foreach item $items c $nc {
-            if {$item eq "g"} {lappend gates $c; continue}
+        if {$item in {P t}} {
             rect locali [expr {$c - 0.085}] [expr {$sn_y + 0.4}] [expr {$c + 0.085}] [expr {$sp_y + 0.02}]
-            if {$item eq "P"} {mcon $c $p_y} else {mcon $c $t_y; lappend ts $c}
+            mcon $c [expr {$item eq "P" ? $p_y : $t_y}]
         }
-        set g0 [lindex $gates 0]
-        set g1 [lindex $gates end]
+    }
+
+    # shorted dummies: one gate through both rows, contacted between them onto the int_p columns
+    foreach item $row c $rc {
+        if {$item ne "D"} continue
+        rect poly [expr {$c - 0.075}] [expr {$sn_y + 0.42}] [expr {$c + 0.075}] $sp_y
+        pcon $c $dum_y g
+        rect locali [expr {$c - 0.305}] [expr {$dum_y - 0.085}] [expr {$c + 0.305}] [expr {$dum_y + 0.085}]
+    }
+
+    # pick: the finger under which the inverter sits, which keeps the inverters apart
+    foreach k {0 1 2 3} ty $tp_y cx {-12.075 -11.195 -9.875 -6.795} pick {0 1 1 0} {
+        set gs [dict get $gates $k]
+        set g0 [lindex $gs 0]
+        set g1 [lindex $gs end]
+        set gx [lindex $gs $pick]
+        set x0 [expr {$gx - 0.165}]
+        inverter $x0 [nm TP$k] [nm trim_p${k}_b] 0.42 0.42
 
         # nfet gates on TPk from the port
-        rect poly [expr {$x0 + 0.03}] [expr {$nb_y - 0.075}] [expr {$g1 + 0.075}] [expr {$nb_y + 0.075}]
-        foreach g $gates {rect poly [expr {$g - 0.075}] [expr {$nb_y - 0.075}] [expr {$g + 0.075}] $sn_y}
-        pcon [expr {$x0 + 0.165}] $nb_y h
-        mcon [expr {$x0 + 0.165}] $nb_y
-        mcon [expr {$x0 + 0.165}] $pad_y
-        rect m1 [expr {$x0 + 0.05}] $ty [expr {$x0 + 0.28}] $nb_y
-        via1 [expr {$x0 + 0.165}] $ty
-        rect m2 -13.6 [expr {$ty - 0.14}] [expr {$x0 + 0.165}] [expr {$ty + 0.14}]
+        rect poly [expr {$g0 - 0.075}] [expr {$nb_y - 0.075}] [expr {$g1 + 0.075}] [expr {$nb_y + 0.075}]
+        foreach g $gs {rect poly [expr {$g - 0.075}] [expr {$nb_y - 0.075}] [expr {$g + 0.075}] $sn_y}
+        pcon $gx $nb_y g
+        mcon $gx $nb_y
+        mcon $gx $pad_y
+        rect m1 [expr {$gx - 0.115}] $ty [expr {$gx + 0.115}] $nb_y
+        via1 $gx $ty
+        rect m2 -13.6 [expr {$ty - 0.14}] $gx [expr {$ty + 0.14}]
         if {$mx > 0} {
             tag TP$k w m2 -13.6 [expr {$ty - 0.14}] -13.3 [expr {$ty + 0.14}]
         } else {
@@ -852,8 +878,9 @@ foreach mx {1 -1} {
         # pfet gates on the inverter's output, metal 2 straight up
         set out [expr {$x0 + 0.585}]
         rect poly [expr {$g0 - 0.075}] [expr {$pb_y - 0.075}] [expr {$g1 + 0.075}] [expr {$pb_y + 0.075}]
-        foreach g $gates {rect poly [expr {$g - 0.075}] [expr {$sp_y + 0.42}] [expr {$g + 0.075}] [expr {$pb_y + 0.075}]}
-        pcon $out $pb_y h
+        foreach g $gs {rect poly [expr {$g - 0.075}] [expr {$sp_y + 0.42}] [expr {$g + 0.075}] [expr {$pb_y + 0.075}]}
+        pcon $gx $pb_y g
+        rect locali [expr {$gx - 0.165}] [expr {$pb_y - 0.085}] [expr {$out + 0.085}] [expr {$pb_y + 0.085}]
         mcon $out $pb_y
         rect m1 [expr {$out - 0.115}] 31.75 [expr {$out + 0.115}] $pb_y
         via1 $out 31.75
@@ -862,12 +889,13 @@ foreach mx {1 -1} {
         via1 $out 28.35
         rect m2 [expr {$out - 0.14}] 28.35 [expr {$out + 0.14}] 31.75
 
-        # trim node: the bit's columns joined, and up to its capacitor gates
-        if {[llength $ts] > 1} {
-            rect m1 [lindex $ts 0] [expr {$t_y - 0.115}] [lindex $ts end] [expr {$t_y + 0.115}]
+        # trim node: the bit's columns joined, and up to its capacitor gates from a column clear
+        # of the pfet gate drop
+        set tcs [dict get $ts $k]
+        if {[llength $tcs] > 1} {
+            rect m1 [lindex $tcs 0] [expr {$t_y - 0.115}] [lindex $tcs end] [expr {$t_y + 0.115}]
         }
-        set tx [lindex $ts 0]
-        set cx [lindex {-12.075 -11.195 -9.875 -6.795} $k]
+        foreach tx $tcs {if {abs($tx - $out) > 0.5} break}
         rect m1 [expr {$tx - 0.115}] $t_y [expr {$tx + 0.115}] $cv_y
         rect m1 [expr {min($tx, $cx) - 0.115}] [expr {$cv_y - 0.115}] [expr {max($tx, $cx) + 0.115}] [expr {$cv_y + 0.115}]
         rect m1 [expr {$cx - 0.115}] $cv_y [expr {$cx + 0.115}] $cb_y
@@ -876,11 +904,11 @@ foreach mx {1 -1} {
         name trim_p$k m1 $tx $t_y
     }
     # int_p along the switch rows to the reset
-    rect m1 -12.515 [expr {$p_y - 0.115}] -0.475 [expr {$p_y + 0.115}]
+    rect m1 [expr {[lindex $rc 2] - 0.115}] [expr {$p_y - 0.115}] -0.475 [expr {$p_y + 0.115}]
     name int_p m1 -3 $p_y
 
     # switch wells, joined to the latch's well
-    rect nwell -12.84 [expr {$sp_y - 0.18}] -2.3 32.4
+    rect nwell -13.38 [expr {$sp_y - 0.18}] -2.3 32.4
     rect nwell -3.4 [expr {$sp_y - 0.18}] -2.3 [expr {$platch_y + 2.18}]
 
     # SR gate
@@ -894,7 +922,7 @@ foreach mx {1 -1} {
     rect m1 -5.41 $pad_y -5.18 27.75
 
     # logic rails
-    tap n -13.3 [expr {$vdd_y - 0.205}] -4.4 [expr {$vdd_y + 0.205}]
+    tap n -12.5 [expr {$vdd_y - 0.205}] -4.4 [expr {$vdd_y + 0.205}]    ;# clear of the switch rows' tie contact
     rect nwell -13.48 [expr {$lp_y - 0.18}] -4.62 [expr {$vdd_y + 0.385}]
     rect nwell -13.48 27.9 -4.22 [expr {$vdd_y + 0.385}]
     mcon -4.6 $vdd_y

@@ -152,3 +152,37 @@ def test_kick_fails_on_a_missing_node_in_the_record(tmp_path):
     np.savetxt(path, np.column_stack(columns))
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, names)
+
+
+def square_clock(time, period=4e-9, vdd=1.8):
+    return np.where((time % period) < period / 2, vdd, 0.0)
+
+
+def step_at(time, moments, vdd=1.8):
+    """A logic wave that toggles at each moment."""
+    return vdd * (np.searchsorted(np.sort(moments), time, side="right") % 2)
+
+
+def test_output_window_earliest_and_latest_in_either_order():
+    time = np.linspace(-0.5e-9, 16e-9, 16501)
+    wave = {"clk": square_clock(time), "x": step_at(time, [4.9e-9, 9.2e-9]),
+            "y": step_at(time, [5.3e-9, 13.7e-9])}
+    # clock edges at 4, 8 and 12 ns (0 ns is the first, skipped); moves 0.9, 1.2, 1.3 and 1.7 ns after theirs
+    early, late = delay_post.output_window(time, wave, ["x", "y"], 1.8, 1)
+    assert early == pytest.approx(0.9e-9, abs=2e-12)
+    assert late == pytest.approx(1.7e-9, abs=2e-12)
+    assert delay_post.output_window(time, wave, ["y", "x"], 1.8, 1) == (early, late)
+
+
+def test_output_window_skips_the_cycles_before_the_first_judged():
+    time = np.linspace(-0.5e-9, 16e-9, 16501)
+    wave = {"clk": square_clock(time), "x": step_at(time, [0.1e-9, 9.2e-9])}
+    early, _ = delay_post.output_window(time, wave, ["x"], 1.8, 1)
+    assert early == pytest.approx(1.2e-9, abs=2e-12)
+
+
+def test_output_window_fails_when_nothing_moves():
+    time = np.linspace(-0.5e-9, 16e-9, 16501)
+    wave = {"clk": square_clock(time), "x": np.zeros_like(time)}
+    with pytest.raises(measure.MeasureError):
+        delay_post.output_window(time, wave, ["x"], 1.8, 1)

@@ -65,7 +65,7 @@ def test_shorted_dummy_is_dropped_and_a_gate_capacitor_kept():
 
 
 def test_dummy_shorted_to_a_signal_hands_its_junction_to_that_net():
-    # Magic puts the whole diffusion of A on the dummy
+    # the dummy's second side reads the whole diffusion of A (18), its first side its share
     lines = reduce_extracted.reduce(extracted(
         "X0 A A A VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=18 ps=100 w=8 l=0.25",
         "X1 A g B VSS sky130_fd_pr__nfet_01v8_lvt ad=0 pd=0 as=2 ps=9 w=8 l=0.25",
@@ -74,9 +74,35 @@ def test_dummy_shorted_to_a_signal_hands_its_junction_to_that_net():
     assert len(kept) == 2
     pair = params(kept[0])
     assert kept[0].split()[1:4] == ["A", "g", "B"]
-    assert pair["ad"] == pytest.approx(19) and pair["pd"] == pytest.approx(104)
+    assert pair["ad"] == pytest.approx(18) and pair["pd"] == pytest.approx(100)
     assert pair["as"] == pytest.approx(2)
     assert params(kept[1])["ad"] == pytest.approx(3)
+
+
+def test_whole_diffusion_read_on_a_shorted_dummy_is_not_counted_twice():
+    # A and B are twins of 1.0 each: two switch shares of 0.3, a dummy share of 0.1 or 0.2 and
+    # the rest lost on the dummy's merged side; Magic prints the whole on either side
+    lines = reduce_extracted.reduce(extracted(
+        "X0 A g C VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.3 ps=1 w=0.42 l=0.15",
+        "X1 C g A VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.3 ps=1 w=0.42 l=0.15",
+        "X2 A A A VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.5 as=1.0 ps=4 w=0.42 l=0.15",
+        "X3 B h D VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.3 ps=1 w=0.42 l=0.15",
+        "X4 D h B VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=1 as=0.3 ps=1 w=0.42 l=0.15",
+        "X5 B B B VSS sky130_fd_pr__nfet_01v8 ad=1.0 pd=4 as=0.2 ps=1 w=0.42 l=0.15",
+        ports="A B C D VSS"), ["A", "B", "C", "D", "VSS"])
+    kept = devices(lines)
+    assert len(kept) == 2
+    for line, net in zip(kept, ("A", "B")):
+        junction = params(line)
+        side = "d" if line.split()[1] == net else "s"
+        assert junction[f"a{side}"] == pytest.approx(1.0) and junction[f"p{side}"] == pytest.approx(4)
+
+
+def test_whole_diffusion_smaller_than_the_shares_fails():
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.reduce(extracted(
+            "X0 A A A VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.5 as=0.5 ps=2 w=0.42 l=0.15",
+            "X1 A g B VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=2 as=0.3 ps=1 w=0.42 l=0.15"), PORTS)
 
 
 def test_dummy_junction_with_no_device_on_its_net_fails():
@@ -193,3 +219,25 @@ def test_missing_input_file_stops_the_command(tmp_path, monkeypatch):
         reduce_extracted.main()
     assert stop.value.code not in (0, None)
     assert not (tmp_path / "out.sp").exists()
+
+
+def test_dummy_junction_goes_to_the_widest_device_of_its_own_model_on_either_twin():
+    # the lvt pair is listed first on A and last on B; the dummy's 0.2 goes to the wide switch
+    lines = reduce_extracted.reduce(extracted(
+        "X0 A p T VSS sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=2 as=0.5 ps=2 w=6 l=0.3",
+        "X1 A g C VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15",
+        "X2 A h D VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=3.36 l=0.15",
+        "X3 A A A VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0 ps=0 w=0.42 l=0.15",
+        "X4 B g C VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15",
+        "X5 B h D VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=3.36 l=0.15",
+        "X6 B B B VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0 ps=0 w=0.42 l=0.15",
+        "X7 B p T VSS sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=2 as=0.5 ps=2 w=6 l=0.3",
+        ports="A B C D T VSS"), ["A", "B", "C", "D", "T", "VSS"])
+    widths = {}
+    for line in devices(lines):
+        words = line.split()
+        net = "A" if "A" in words[1:4] else "B"
+        side = "d" if words[1] == net else "s"
+        widths[(net, params(line)["w"])] = params(line)[f"a{side}"]
+    assert widths[("A", 3.36)] == pytest.approx(0.3) and widths[("B", 3.36)] == pytest.approx(0.3)
+    assert widths[("A", 6)] == pytest.approx(0.5) and widths[("B", 6)] == pytest.approx(0.5)

@@ -69,6 +69,21 @@ module latchtree_cosim (
     $fclose(file);
   end
 
+  // PROGRESS
+  // Every eighth clock edge rewrites progress.txt with the simulated time in ns, so that a
+  // long whole-circuit run can be followed from outside.
+  integer edges = 0;
+
+  always @(posedge clk) begin : progress
+    integer file;
+    edges = edges + 1;
+    if (edges % 8 == 0) begin
+      file = $fopen("progress.txt", "w");
+      $fdisplay(file, "%.1f", $realtime);
+      $fclose(file);
+    end
+  end
+
   // TRIM CODES IN
   // With preload_codes.txt in the run folder the logic starts calibrated:
   // the codes are deposited and the search is placed in its final state.

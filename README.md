@@ -24,15 +24,15 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/latchtree.toml` and `signoff run
-signoff/slice.toml` in the work tree of commit cc2936e, 2026-12-24 from 00:45 UTC. The
-clean-clone CI run of commit 77c392d (2026-12-24 from 01:57 UTC, see CI time), whose
-circuits and layout script are those of cc2936e, gave the same 237 figures to the last
-digit. The slice is drawn, and every bench simulates its extracted netlist (capacitance
-only) in all 31 positions; signoff's own report calls these runs schematic, because the
-configuration is of kind models. The ladder, bias, clock buffer and encoder are simulated as
-schematics. Slice figures are over 12 mismatch samples at each corner; delay figures come
-from the ss corner at 1.62 V.
+Every figure below comes from `signoff run signoff/latchtree.toml` in the work tree of
+2026-12-24 from 03:33 UTC, whose circuits, layout script, model and logic are those of the
+commit that added the model (see CI time for the clean-clone run of it), unless a row names
+another run. The slice is drawn, and every transistor bench simulates its extracted netlist
+(capacitance only) in all 31 positions; signoff's own report calls these runs schematic,
+because the configuration is of kind models. The ladder, bias, clock buffer and encoder are
+simulated as schematics. Slice and model figures are over 12 mismatch samples at each corner;
+delay figures come from the ss corner at 1.62 V. doc/datasheet.rst gives the macro's
+figures by corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -40,40 +40,50 @@ from the ss corner at 1.62 V.
 | codes_corners, monotonic_corners | 0, 0 | 0 and 0 at tt, ss and ff | extracted slice | met |
 | cal_cycles | 48 | 44 at tt, ss and ff | extracted slice | met |
 | post_cal_errors (project) | 0 | 0 at tt, ss and ff | extracted slice | met |
-| residual_offset | 4 mV | worst sample 2.63 mV at tt, 2.09 at ss, 3.78 at ff | extracted slice | met |
-| trim_range_covers | -0.8 to 0.8 | -0.41 to 0.43 at tt, -0.54 to 0.56 at ss, -0.37 to 0.36 at ff | extracted slice | met |
-| delay_slow | 3.2 ns | 2.05 ns at -20 C, 2.15 ns at 100 C | extracted slice | met |
-| power_tt | 8 mW | 6.16 mW | extracted slice | met |
-| offset_sigma_untrimmed (printed), offset_sigma (project) | none, 3.5 mV | 3.46 mV at tt, 3.65 at ss, 3.63 at ff | extracted slice | open |
-| offset_mean (project) | 1 mV | +0.01 mV at tt, -0.02 at ss, -0.46 at ff | extracted slice | met |
-| cal_to_conversion (project) | 1 mV | 0.27 mV at tt, 0.12 at ss, 0.58 at ff | extracted slice | met |
-| settle_error (project) | 1.9 mV | 1.02 mV at tt, 1.49 at ss, 1.02 at ff | extracted slice | met |
-| trim_step (project) | 1.0 to 2.2 mV | 2.06 to 3.44 mV at tt, 1.44 to 2.81 at ss, 2.43 to 4.19 at ff | extracted slice | open |
-| trim_range (project) | 14.4 mV | smallest 20.3 mV at tt, 15.8 at ss, 23.7 at ff | extracted slice | met |
-| comparator_delay, delay_codes, tail_headroom (project) | 1.2 ns, 0, 100 mV | 0.73 and 0.85 ns, 0 and 0, 147 mV | extracted slice | met |
-| kick (project) | 0.3 mV | 0.364 mV at ff | extracted slice | open |
-| preamp_gain, mux_spread (project) | 3 to 5, 100 ps | 3.43 to 3.64, 139 ps at ss | extracted slice | gain met, spread open |
-| bias_startup, bias_loop_overshoot (project) | 2000 ns, 20 % | 816 to 1098 ns, 0 % | schematic | met |
+| residual_offset | 4 mV | worst sample 2.44 mV at tt, 2.72 at ss, 3.53 at ff | extracted slice | met |
+| trim_range_covers | -0.8 to 0.8 | worst -0.67 | extracted slice | met |
+| delay_slow | 3.2 ns | 2.06 ns at -20 C, 2.16 ns at 100 C | extracted slice | met |
+| power_tt | 8 mW | 6.21 mW | extracted slice | met |
+| sndr_model | 28 dB | worst sample 30.68 dB at tt, 30.95 at ss, 30.27 at ff | model | met |
+| model_agrees | 0.2 LSB | 0.079 LSB at tt, 0.056 at ss, 0.083 at ff | model, extracted slice | met |
+| logic_bench, logic_reset | 0, 0 | 0 and 0 | Icarus, model | met |
+| flow_setup, flow_hold, flow_routed | 0 ns, 0 ns, 0 | 0.0085 ns, 0.132 ns, 0 | routed logic | met |
+| model_ladder (project) | 0.1 LSB | 0.0004 LSB | schematic | met |
+| offset_sigma_untrimmed (printed), offset_sigma (project) | none, 3.5 mV | 4.04 mV at tt, 3.97 at ss, 3.85 at ff | extracted slice | open |
+| offset_mean (project) | 1 mV | -0.55 mV at tt, -1.38 at ss, -1.30 at ff | extracted slice | open |
+| cal_to_conversion (project) | 1 mV | 0.20 mV at tt, 0.11 at ss, 0.48 at ff | extracted slice | met |
+| settle_error (project) | 1.9 mV | 1.02 mV at tt, 1.48 at ss, 1.02 at ff | extracted slice | met |
+| trim_step (project) | 1.0 to 2.2 mV | 2.18 to 3.56 mV at tt, 1.56 to 2.81 at ss, 2.93 to 4.44 at ff | extracted slice | open |
+| trim_range (project) | 14.4 mV | smallest 19.2 mV at tt, 15.8 at ss, 23.7 at ff | extracted slice | met |
+| comparator_delay, delay_codes, tail_headroom (project) | 1.2 ns, 0, 100 mV | 0.74 and 0.86 ns, 0 and 0, 147 mV | extracted slice | met |
+| q_change, q_valid, b_change, b_valid (project) | 0.7, 1.6, 1.1, 2.2 ns | 0.75, 1.57, 1.16, 2.16 ns | extracted slice | printed in this run, judged from the CI run on |
+| kick (project) | 0.3 mV | 0.395 mV at ff | extracted slice | open |
+| preamp_gain, mux_spread (project) | 3 to 5, 100 ps | smallest 3.43, 135 ps at ss | extracted slice | gain met, spread open |
+| bias_startup, bias_loop_overshoot (project) | 2000 ns, 20 % | at most 1098 ns, 0 % | schematic | met |
 | encoder_delay, clock_delay, ladder_power (project) | 1.0 ns, 0.55 ns, 0.3 mW | 0.79 ns, 0.48 ns, 0.2955 mW | schematic | met |
 | slice (signoff/slice.toml): DRC, LVS, extraction, planted LVS fault | | pass | layout | met |
 | slice area, VIN load (signoff/slice.toml) | 300 um2, 48 fF | 1049 um2, 135 to 137 fF | layout, extracted slice | open |
-| bit_spread (stretch) | 200 ps | 61 ps at -20 C, 65 ps at 100 C | extracted slice | printed |
+| bit_spread (stretch) | 200 ps | 61 ps at -20 C, 66 ps at 100 C | extracted slice | printed |
 | codes_500, monotonic_500 (stretch) | 0, 0 | 0 and 0 | extracted slice | printed |
-| model, logic and flow rows | | not built | | open |
 
-The planted clock-buffer fault reads 0.80 and 0.83 ns against clock_delay's 0.55 ns and is
-caught. Both configurations end SIGNOFF OPEN: everything that fails is on signoff/pending
-with its reason, and only SIGNOFF PASS is a sign-off. The crossed corners are in
-doc/crossings.rst, and the transfer curves of the tt and ss ramps in doc/transfer_tt.png and
-doc/transfer_ss.png (drawn by scripts/plot_transfer.py from the same run).
+The four planted faults are caught: the clock buffer's delay resistor (clock_delay), the
+ladder segment with a strip missing (model_ladder, 0.32 LSB against 0.1), the majority of
+three (logic_bench) and the pair's gate wired out of order (LVS, signoff/slice.toml). The
+routed logic is estimated at 5.9 mW at tt, which power_tt does not include (doc/datasheet.rst
+and signoff/pending). Both configurations end SIGNOFF OPEN: everything that fails is on
+signoff/pending with its reason, and only SIGNOFF PASS is a sign-off. The crossed corners are
+in doc/crossings.rst, and the transfer curves of the tt and ss ramps in doc/transfer_tt.png and
+doc/transfer_ss.png (drawn by scripts/plot_transfer.py from this run's tt and ss ramps).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints the figures and draws the transfer curve to build/transfer_tt.png; about 11 minutes on 8 cores |
+| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints each run's simulated time every 30 s while it runs, then the figures and its own wall time, and draws the transfer curve to build/transfer_tt.png; 12 minutes on 8 cores (720 s in signoff sim, 2026-12-24 from 04:17 UTC) |
 | `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates), and extracts the slice's capacitance into build/layout/slice_extracted.sp, the netlist that every bench simulates in all 31 positions (layout/reduce_extracted.py merges Magic's fingers and resistor bars back into the schematic's devices, drops shorted dummies and moves small couplings to ground) |
 | `make crossings` | runs the ladder, clock buffer, encoder, bias and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results. It exits non-zero while a crossed run misses a row, as the ladder's power does at the two low-resistor crossings (signoff/pending, crossings) |
+| `make model-params` | runs the model bench at tt, ss and ff without mismatch and writes the model's parameter files tests/cases/model_params_*.txt, which the logic bench reads, and doc/trim_step.png; about 5 minutes |
+| `make model-records` | the records too long for CI, on the real-number model: a 131072-sample ramp (DNL, INL, missing codes, sparkles), SNDR at seven frequencies and, after `make sim`, the typical ramp against the transistors' codes; `MODEL_PARAMS=file` takes the parameters of one sample from a model bench run; about a minute |
 | `make test` | builds the logic's co-simulation and the slice layout, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/ (latchtree.toml and slice.toml), and prints signoff/pending, the wall time and the CPU time |
 
 `make test` is what CI runs (.ci/run).
@@ -100,8 +110,11 @@ thread. Every whole-circuit run took 195 to 373 s, inside the 8 minutes budgeted
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim (Icarus Verilog's libvvp), Icarus
-Verilog 13, Verilator, Yosys with read_slang, GNU make and Python 3 with numpy, pytest and
-matplotlib, and the SKY130 PDK in $PDK_ROOT. The sign-off is `signoff`. Its last line is the
+Verilog 13, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME (platform sky130hd), Magic, Netgen, GNU make and Python 3 with numpy, pytest and
+matplotlib, and the SKY130 PDK in $PDK_ROOT. The flow's own `make lvs` does not work as
+installed, so flow/run_flow.py stops at routing and never calls it; the logic is not
+LVS-checked. The sign-off is `signoff`. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on signoff/pending.
 
@@ -111,23 +124,27 @@ is on signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit a block: ladder, bias, slice, encoder, clkbuf; latchtree.sp is the core (generated) |
 | rtl/ | latchtree_cal.sv (the search) and latchtree_logic.sv (synchroniser, search, output register) |
-| benches/ | adc.py, slice.py (command benches), delay.sp, the block benches (ladder, bias, preamp, clkbuf, encoder, slice_load), the measurement code and the d_cosim wrapper |
-| scripts/ | the netlist generator and the transfer-curve plot |
+| model/ | latchtree_model.sv, the real-number model of the macro around the real RTL |
+| flow/ | config.mk, constraint.sdc and run_flow.py: the logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners |
+| benches/ | adc.py, slice.py, model.py, logic.py (command benches), delay.sp, the block benches (ladder, bias, preamp, clkbuf, encoder, slice_load), the model's and the logic's Icarus testbenches, the measurement and spectrum code and the d_cosim wrapper |
+| scripts/ | the netlist generator, the transfer-curve and trim plots, the model's long records and the progress report of `make sim` |
 | layout/ | slice.tcl (the slice drawn by hand-placed strips of devices and the kit's resistor generator), extract.tcl and reduce_extracted.py (the extracted netlist for the benches), and the picture script |
 | crossings/ | the configuration of the crossed corners for `make crossings` |
 | signoff/ | latchtree.toml, slice.toml (the drawn slice: DRC, LVS, extraction, area, VIN load), the locked limits and signoff/pending |
-| tests/ | unit tests of the measurement code and of the netlist reduction, and tests/faults/ with the planted faults (the clock buffer's delay resistor drawn ten times too long, which clock_delay catches, and a gate of the preamplifier pair's common centroid wired in the wrong order, which LVS catches) |
-| doc/ | design review table, design notes, transfer curves and a picture of the drawn slice (slice_layout.png) |
+| tests/ | unit tests of the measurement, spectrum and model-fit code and of the netlist reduction; tests/cases/ with the model's parameter files (generated by `make model-params`); tests/faults/ with the planted faults: the clock buffer's delay resistor drawn ten times too long (clock_delay catches it), a gate of the preamplifier pair's common centroid wired in the wrong order (LVS), a ladder segment that lost one of its four strips (model_ladder, on the model's taps) and a majority taken at three votes of seven (logic_bench) |
+| doc/ | the datasheet, design review table, design notes, crossed corners, transfer curves, the model's linearity and spectrum, the trim step over corners and a picture of the drawn slice (slice_layout.png) |
 
 cells/latchtree.sp, benches/cosim/logic.sp and benches/latchtree_tied.sp are written by
 scripts/gen_netlists.py, and `make` fails when they differ from what it writes.
 
 ## Pending
 
-Everything that is not met or not built yet is listed, with its reason, in signoff/pending,
-which CI prints. In short: the real-number model and its rows, the logic's bench, reset test
-and flow, their faults, and the datasheet; on the slice, the trim step at ff (up to 4.2 mV
-against 2.2, because the StrongARM's step doubles from ss to ff), the untrimmed sigma (3.5 to
-3.7 mV against 3.5), the kick at ff (0.36 mV against 0.3), the mux's spread of time
-constants (139 ps against 100), the slice's area (1049 um2 against about 300) and VIN's
-load (137 fF against 48). doc/design_notes.rst records the attempts behind each.
+Everything that is not met yet is listed, with its reason, in signoff/pending, which CI
+prints. In short: on the slice, the trim step (up to 4.4 mV at ff against 2.2, because the
+StrongARM's step doubles from ss to ff and bit 0 carries 1.2 to 1.7 units), the untrimmed
+sigma and mean of the tap furthest out (3.9 to 4.0 mV against 3.5, and -1.4 mV against 1 mV;
+over all comparators 2.9 to 3.0 mV and -0.1 mV), the kick at ff (0.40 mV against 0.3), the
+mux's spread of time constants (135 ps against 100), the slice's area (1049 um2 against about
+300) and VIN's load (137 fF against 48); the routed logic's estimated 5.9 mW, which would take
+the macro over 8 mW; and the ladder's power at two crossed corners. doc/design_notes.rst
+records the attempts behind each.
