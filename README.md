@@ -90,22 +90,29 @@ doc/transfer_ss.png (drawn by scripts/plot_transfer.py from this run's tt and ss
 
 ## CI time
 
-The clean-clone run of 77c392d (`git clone . ../ci-clone && CI=true HOME=$(mktemp -d) bash
-.ci/run`) exited 0 after 910 s, of which 904 s in `signoff run` on 8 cores, and took
-94.6 CPU-minutes (93.4 user, 1.2 system), against 45 minutes and 200 CPU-minutes. Both
-configurations ended SIGNOFF OPEN. The adc and slice benches print each ngspice run's wall
-and CPU time to their logs, which the table sums; the times of the plain decks are the spans
-from each deck to its log, and their CPU time is at most that, because ngspice runs on one
-thread. Every whole-circuit run took 195 to 373 s, inside the 8 minutes budgeted for one.
+The clean-clone run of 56f7187 (`git clone . ../ci-clone && CI=true HOME=$(mktemp -d) bash
+.ci/run`, 2026-12-24 from 04:24 UTC) exited 0 after 29.2 minutes, of which 1747 s in
+`signoff run` on 8 cores, and took 186.4 CPU-minutes (184.2 user, 2.2 system), against 45
+minutes and 200 CPU-minutes; on 2 cores the same work needs about 93 minutes against CI's
+120. Both configurations ended SIGNOFF OPEN, and its figures equal those of the work-tree run
+above, with the four rows q_change, q_valid, b_change and b_valid judged for the first time
+(0.748, 1.568, 1.156 and 2.160 ns, all met). The command benches print each ngspice run's
+wall and CPU time to their logs, which the table sums (the model bench's Icarus runs, about
+10 s a run, are not in its sum); the times of the plain decks are the spans from each deck to
+its log, and their CPU time is at most that, because ngspice runs on one thread. With every
+core busy a run takes longer than alone: a whole-circuit run took 564 to 810 s here, against
+439 to 642 s in the previous clean-clone run.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
-| adc | 4: tt, ss, ff, and tt at 500 MS/s, each a calibration and a ramp | 439 to 642 | 39.5 |
-| slice | 36: 12 samples at tt, ss and ff | 60 to 72 | 44.1 |
-| delay | 3: ss at -20 and 100 C, ff | 212 to 218 | at most 10.7 |
-| encoder | 4: tt, ss, ff, and ss at 100 C | 72 to 76 | at most 4.9 |
-| preamp | 3 | 15 to 16 | at most 0.8 |
-| clkbuf, ladder, bias | 2, 1, 3 | 0 to 2 | at most 0.1 |
+| adc | 4: tt, ss, ff, and tt at 500 MS/s, each a calibration and a ramp | 564 to 810 | 49.9 |
+| model | 36: 12 samples at tt, ss and ff | 94 to 111 | 61.1 |
+| slice | 36: 12 samples at tt, ss and ff | 73 to 97 | 56.8 |
+| delay | 3: ss at -20 and 100 C, ff | 262 to 267 | at most 13.2 |
+| flow | 1 | 363 | 6.0 |
+| encoder | 4: tt, ss, ff, and ss at 100 C | 77 to 86 | at most 5.4 |
+| preamp | 3 | 17 to 20 | at most 0.9 |
+| logic, model_ladder, clkbuf, ladder, bias | 1, 3, 2, 1, 3 | 0 to 6 | at most 0.2 |
 
 ## Tools
 
