@@ -38,10 +38,9 @@ The configuration is crossings/latchtree_crossings.toml. It includes signoff/lat
 so each bench is judged by the same rows, and rows held at -20 and 100 C run at both ends
 whatever the corner's own temperature. The figures below are from `signoff sim` of each
 bench at each corner, from `make crossings` on 2026-12-24 from 04:13 UTC in the work tree
-whose drawing of the slice has the trim rows with dummies (the tree of the commit that added
-the model). The slice bench simulates the extracted slice, and the other blocks are
-schematics. The clock buffer, encoder, ladder and bias gave the same figures as on the
-earlier drawing.
+whose drawing of the slice has the trim rows with dummies (the tree of commit 56f7187). The
+slice bench simulates the extracted slice, and the other blocks are schematics. The clock
+buffer, encoder, ladder and bias gave the same figures as on the earlier drawing.
 
 Results
 -------

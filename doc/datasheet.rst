@@ -124,16 +124,19 @@ the sample of the edge before.
      - delay bench, extracted slice
    * - CLK to D and CAL_DONE valid, latest (ns)
      - 2.48
-     -
-     -
-     - routed logic, ss at -40 C and 1.60 V, 5 % derate
+     - 1.35
+     - 0.97
+     - routed logic, 5 % derate
    * - CLK to D and CAL_DONE changing, earliest (ns)
-     -
-     -
+     - 1.99
+     - 1.06
      - 0.76
-     - routed logic, ff at -40 C and 1.95 V, 5 % derate
+     - routed logic, 5 % derate
 
-The routed logic meets setup by 8.5 ps and hold by 132 ps over both views. The flow times q and b with the windows that the delay bench measures (Q moves
+The routed logic is timed with the kit's Liberty views ss_n40C_1v60 and ff_n40C_1v95 (the
+flow bench) and tt_025C_1v80 (an OpenSTA query of the same routed result, outside CI), each
+with CKL's lag taken as 0.12 to 0.21 ns. It meets setup by 8.5 ps and hold by 132 ps over the
+slow and fast views. The flow times q and b with the windows that the delay bench measures (Q moves
 0.75 to 1.57 ns and B 1.16 to 2.16 ns after CLK); CI holds the delay bench to those windows.
 
 Calibration takes 44 cycles from RST_N's release to CAL_DONE at every corner (transistors

@@ -24,15 +24,15 @@ K. Choi and J. Ghaznavi, Sections 2 and 3).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/latchtree.toml` in the work tree of
-2026-12-24 from 03:33 UTC, whose circuits, layout script, model and logic are those of the
-commit that added the model (see CI time for the clean-clone run of it), unless a row names
-another run. The slice is drawn, and every transistor bench simulates its extracted netlist
-(capacitance only) in all 31 positions; signoff's own report calls these runs schematic,
-because the configuration is of kind models. The ladder, bias, clock buffer and encoder are
-simulated as schematics. Slice and model figures are over 12 mismatch samples at each corner;
-delay figures come from the ss corner at 1.62 V. doc/datasheet.rst gives the macro's
-figures by corner.
+Every figure below comes from `signoff run signoff/latchtree.toml` and `signoff run
+signoff/slice.toml` in the work tree of 2026-12-24 from 03:33 UTC, whose circuits, layout
+script, model and logic are those of commit 56f7187, unless a row names another run. The
+clean-clone CI run of 56f7187 (see CI time) gave the same figures. The slice is drawn, and
+every transistor bench simulates its extracted netlist (capacitance only) in all 31
+positions; signoff's own report calls these runs schematic, because the configuration is of
+kind models. The ladder, bias, clock buffer and encoder are simulated as schematics. Slice
+and model figures are over 12 mismatch samples at each corner; delay figures come from the
+ss corner at 1.62 V. doc/datasheet.rst gives the macro's figures by corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ figures by corner.
 | trim_step (project) | 1.0 to 2.2 mV | 2.18 to 3.56 mV at tt, 1.56 to 2.81 at ss, 2.93 to 4.44 at ff | extracted slice | open |
 | trim_range (project) | 14.4 mV | smallest 19.2 mV at tt, 15.8 at ss, 23.7 at ff | extracted slice | met |
 | comparator_delay, delay_codes, tail_headroom (project) | 1.2 ns, 0, 100 mV | 0.74 and 0.86 ns, 0 and 0, 147 mV | extracted slice | met |
-| q_change, q_valid, b_change, b_valid (project) | 0.7, 1.6, 1.1, 2.2 ns | 0.75, 1.57, 1.16, 2.16 ns | extracted slice | printed in this run, judged from the CI run on |
+| q_change, q_valid, b_change, b_valid (project) | 0.7, 1.6, 1.1, 2.2 ns | 0.75, 1.57, 1.16, 2.16 ns | extracted slice | met (rows judged from the clean-clone run on; the work-tree run printed the same figures) |
 | kick (project) | 0.3 mV | 0.395 mV at ff | extracted slice | open |
 | preamp_gain, mux_spread (project) | 3 to 5, 100 ps | smallest 3.43, 135 ps at ss | extracted slice | gain met, spread open |
 | bias_startup, bias_loop_overshoot (project) | 2000 ns, 20 % | at most 1098 ns, 0 % | schematic | met |
