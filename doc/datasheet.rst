@@ -139,8 +139,9 @@ with CKL's lag taken as 0.12 to 0.21 ns. It meets setup by 8.5 ps and hold by 13
 slow and fast views. The flow times q and b with the windows that the delay bench measures (Q moves
 0.75 to 1.57 ns and B 1.16 to 2.16 ns after CLK); CI holds the delay bench to those windows.
 
-Calibration takes 44 cycles from RST_N's release to CAL_DONE at every corner (transistors
-and model), against 48. The search holds the offset's sign and leaves each comparator less
+Calibration takes 44 cycles from RST_N's release to CAL_DONE at every corner, against 48
+(extracted slice; the logic bench finds the same in the model with each corner's
+parameters). The search holds the offset's sign and leaves each comparator less
 than one trim step from its tap.
 
 Results
