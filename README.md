@@ -101,7 +101,11 @@ wall and CPU time to their logs, which the table sums (the model bench's Icarus 
 10 s a run, are not in its sum); the times of the plain decks are the spans from each deck to
 its log, and their CPU time is at most that, because ngspice runs on one thread. With every
 core busy a run takes longer than alone: a whole-circuit run took 564 to 810 s here, against
-439 to 642 s in the previous clean-clone run.
+439 to 642 s in the previous clean-clone run. A second clean-clone run, of 3c1c6bb (the same
+circuits, benches and logic, with README and doc/ changes only), exited 0 after 30.8 minutes
+and took 199.7 CPU-minutes (197.3 user, 2.3 system) with the same figures: every bench took
+about 7 % more CPU than in the first run, so the margin to 200 CPU-minutes is small, and the
+model and slice benches (61 to 67 and 57 CPU-minutes) are where it would have to come from.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
