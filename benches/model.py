@@ -136,9 +136,14 @@ def delays_from_waves(time, ck, q, vdd, judged):
 
 
 # TRANSISTOR RUNS
+def design_taps(env, slices):
+    """Each slice's tap as the ladder is designed, where the bisection windows start."""
+    return {name: env["vrefl"] + tap * (env["vrefh"] - env["vrefl"]) / 32 for name, tap in slices.items()}
+
+
 def characterise(env, probed):
     """Offset, trim law and kept share of the slices at T1, T16 and T31, in one run."""
-    taps = {name: env["vrefl"] + tap * (env["vrefh"] - env["vrefl"]) / 32 for name, tap in SLICES.items()}
+    taps = design_taps(env, SLICES)
     zero = {name: 0 for name in SLICES}
 
     def every(code):
@@ -175,7 +180,7 @@ def instants(env, probed):
     puts the instant up to about a nanosecond before the CLK edge, so the windows lean that way.
     """
     zero = {name: 0 for name in TIMING_SLICES}
-    taps = {name: env["vrefl"] + tap * (env["vrefh"] - env["vrefl"]) / 32 for name, tap in TIMING_SLICES.items()}
+    taps = design_taps(env, TIMING_SLICES)
     phases = []
     for label, direction in (("rising", 1), ("falling", -1)):
         phase = bench.conversion_phase(label, zero, lambda name, d=direction: f"{taps[name] + d * 0.02:.6f}", 0.05, 8)
@@ -301,10 +306,8 @@ def main():
 
     # slice, ladder and clock buffer
     result = characterise(env, probed)
-    log = (env["dir"] / "characterise" / "characterise.log").read_text()
-    ck_delay = bench.figures(log, ["clock_to_ck"])["clock_to_ck"]
     thresholds = {name: result[f"untrimmed{name}"] for name in SLICES}
-    (decision_ns, decision_tau), ck, ckl = decisions(env, probed, thresholds, ck_delay)
+    (decision_ns, decision_tau), ck, ckl = decisions(env, probed, thresholds, result["clock_to_ck"])
     noise = bench.noise_mv(env)
 
     timing = instants(env, probed)

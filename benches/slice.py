@@ -394,6 +394,7 @@ def steady_state(env, netlist, phases, gain=False, slices=SLICES, run=None):
             where = f"sample {env.get('sample', 'unknown')}, T{tap}"
             on_edge(phase, log, f"{phase['label']}{name}", result[f"{phase['label']}{name}"], where)
     delay = figures(log, ["clock_to_ck"])["clock_to_ck"]
+    result["clock_to_ck"] = delay
     print(f"{run}: CK rises {delay * 1e9:.3f} ns after the clock edge", file=sys.stderr)
     if not read < delay < 0.25 * period - MOVE_MARGIN:
         raise measure.MeasureError(f"CK rises {delay * 1e9:.3f} ns after the clock edge, outside the "

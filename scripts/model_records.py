@@ -3,15 +3,14 @@
 ramp of the whole-circuit bench at typical against the transistors' codes."""
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
 import spectrum  # noqa: E402
 
-VVP = ROOT / "build" / "model" / "model_tb.vvp"
 PERIOD = 4e-9
 LINEARITY_SAMPLES = 131072           # about 4200 a code
 SPECTRUM_SAMPLES = 4096
@@ -25,11 +24,9 @@ class RecordError(Exception):
 
 
 def run(params, out, *arguments):
-    command = ["vvp", "-n", str(VVP), f"+latchtree_params={params}", f"+out={out}", "+mode=convert", *arguments]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or not out.exists():
-        raise RecordError(f"model run failed: {' '.join(command)}\n{result.stdout}{result.stderr}")
-    return spectrum.read_codes(out.read_text())
+    out = Path(out)
+    text = model.run_model({"dir": out.parent}, params, out.stem, "+mode=convert", *arguments)
+    return spectrum.read_codes(text)
 
 
 def linearity(params, folder):
@@ -101,8 +98,8 @@ def main():
     parser.add_argument("--adc-log", help="command.log of the adc bench at typical, for the ramp comparison")
     parser.add_argument("--plot", help="PNG of DNL, INL and the spectrum at 31.07 MHz")
     args = parser.parse_args()
-    if not VVP.exists():
-        sys.exit(f"model records: {VVP} is missing; run make first")
+    if not model.VVP.exists():
+        sys.exit(f"model records: {model.VVP} is missing; run make first")
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -116,13 +113,13 @@ def main():
             plots(dnl, inl, results[509][1], 509, args.plot, args.params)
         if args.adc_log:
             transistors = transistor_ramp(args.adc_log)
-            model = model_ramp(args.params, folder)
-            differ = [k for k, (a, b) in enumerate(zip(model, transistors)) if a != b]
-            print(f"adc ramp: {len(differ)} of {len(model)} codes differ between the model and the transistors"
+            modelled = model_ramp(args.params, folder)
+            differ = [k for k, (a, b) in enumerate(zip(modelled, transistors)) if a != b]
+            print(f"adc ramp: {len(differ)} of {len(modelled)} codes differ between the model and the transistors"
                   + (f" (samples {differ})" if differ else ""))
             print(f"adc ramp, transistors: {' '.join(map(str, transistors))}")
-            print(f"adc ramp, model:       {' '.join(map(str, model))}")
-    except (RecordError, spectrum.SpectrumError, OSError) as error:
+            print(f"adc ramp, model:       {' '.join(map(str, modelled))}")
+    except (RecordError, model.ModelError, spectrum.SpectrumError, OSError) as error:
         sys.exit(f"model records: {error}")
 
 

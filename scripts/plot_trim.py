@@ -8,6 +8,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model  # noqa: E402
+
 WINDOW = (1.0, 2.2)                  # mV, the first step's window
 
 
@@ -20,12 +23,8 @@ def first_steps(path):
             continue
         if len(words) != 14:
             raise ValueError(f"{path}: unreadable channel line: {line}")
-        tap = int(words[1])
-        steps = []
-        for step, compression, excess in (words[4:7], words[7:10]):
-            units = 1 + float(excess)
-            steps.append(float(step) * units / (1 + float(compression) * units))
-        rows.append((tap, *steps))
+        up, down = (tuple(float(word) for word in words[first:first + 3]) for first in (4, 7))
+        rows.append((int(words[1]), model.trim_shift(1, up, down), -model.trim_shift(-1, up, down)))
     if len(rows) != 31:
         raise ValueError(f"{path}: {len(rows)} channel lines")
     return rows
