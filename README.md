@@ -104,8 +104,12 @@ core busy a run takes longer than alone: a whole-circuit run took 564 to 810 s h
 439 to 642 s in the previous clean-clone run. A second clean-clone run, of 3c1c6bb (the same
 circuits, benches and logic, with README and doc/ changes only), exited 0 after 30.8 minutes
 and took 199.7 CPU-minutes (197.3 user, 2.3 system) with the same figures: every bench took
-about 7 % more CPU than in the first run, so the margin to 200 CPU-minutes is small, and the
-model and slice benches (61 to 67 and 57 CPU-minutes) are where it would have to come from.
+about 7 % more CPU than in the first run. A third, of 954276f (the model bench's tidying and
+the regenerated model parameter files), exited 0 after 35.1 minutes and took 230.5
+CPU-minutes with the same figures: every bench took about 24 % more CPU than in the first
+run (the model bench 76.7 and the slice bench 68.2 CPU-minutes), so the 200 CPU-minute budget
+is missed on a host this slow, and signoff/pending lists it (ci_cpu). On 2 cores the third
+run's work needs about 115 minutes against CI's 120.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
@@ -157,5 +161,6 @@ sigma and mean of the tap furthest out (3.9 to 4.0 mV against 3.5, and -1.4 mV a
 over all comparators 2.9 to 3.0 mV and -0.1 mV), the kick at ff (0.40 mV against 0.3), the
 mux's spread of time constants (135 ps against 100), the slice's area (1049 um2 against about
 300) and VIN's load (137 fF against 48); the routed logic's estimated 5.9 mW, which would take
-the macro over 8 mW; and the ladder's power at two crossed corners. doc/design_notes.rst
-records the attempts behind each.
+the macro over 8 mW; the ladder's power at two crossed corners; and CI's CPU time, which
+ranged from 186 to 231 CPU-minutes against 200 over three clean-clone runs of the same work.
+doc/design_notes.rst records the attempts behind the slice's rows.
