@@ -99,10 +99,11 @@ model-params: build layout
 ADC_LOG := $(BUILD)/signoff/latchtree.sim.adc/spec/adc/tt/command.log
 
 MODEL_PARAMS ?= tests/cases/model_params_tt.txt
+MODEL_PLOT ?= $(BUILD)/model_linearity_spectrum.png
 
 model-records: build
 	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) $(BUILD)/model-records \
-	  --plot doc/model_linearity_spectrum.png $(if $(wildcard $(ADC_LOG)),--adc-log $(ADC_LOG))
+	  --plot $(MODEL_PLOT) $(if $(wildcard $(ADC_LOG)),--adc-log $(ADC_LOG))
 
 # Each block's shortest bench at the crossed corners, outside CI; doc/crossings.rst records them
 CROSSED_CORNERS := ss ff_low_hot ss_rc_low ff_rc_high

@@ -83,7 +83,7 @@ doc/transfer_ss.png (drawn by scripts/plot_transfer.py from this run's tt and ss
 | `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates), and extracts the slice's capacitance into build/layout/slice_extracted.sp, the netlist that every bench simulates in all 31 positions (layout/reduce_extracted.py merges Magic's fingers and resistor bars back into the schematic's devices, drops shorted dummies and moves small couplings to ground) |
 | `make crossings` | runs the ladder, clock buffer, encoder, bias and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results. It exits non-zero while a crossed run misses a row, as the ladder's power does at the two low-resistor crossings (signoff/pending, crossings) |
 | `make model-params` | runs the model bench at tt, ss and ff without mismatch and writes the model's parameter files tests/cases/model_params_*.txt, which the logic bench reads, and doc/trim_step.png; about 5 minutes |
-| `make model-records` | the records too long for CI, on the real-number model: a 131072-sample ramp (DNL, INL, missing codes, sparkles), SNDR at seven frequencies and, after `make sim`, the typical ramp against the transistors' codes; `MODEL_PARAMS=file` takes the parameters of one sample from a model bench run; about a minute |
+| `make model-records` | the records too long for CI, on the real-number model: a 131072-sample ramp (DNL, INL, missing codes, sparkles), SNDR at seven frequencies and, after `make sim`, the typical ramp against the transistors' codes; `MODEL_PARAMS=file` takes the parameters of one sample from a model bench run; draws DNL, INL and the spectrum to build/model_linearity_spectrum.png (`MODEL_PLOT=` another file); about 2 minutes |
 | `make test` | builds the logic's co-simulation and the slice layout, checks the generated netlists and lints the RTL, runs the unit tests, then `signoff run` on each configuration in signoff/ (latchtree.toml and slice.toml), and prints signoff/pending, the wall time and the CPU time |
 
 `make test` is what CI runs (.ci/run).
