@@ -79,7 +79,7 @@ doc/transfer_ss.png (drawn by scripts/plot_transfer.py from this run's tt and ss
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints each run's simulated time every 30 s while it runs, then the figures and its own wall time, and draws the transfer curve to build/transfer_tt.png; 12 minutes on 8 cores (720 s in signoff sim, 2026-12-24 from 04:17 UTC) |
+| `make sim` | draws and extracts the slice (as `make layout`), then calibrates and converts the ramp at the typical corner, at 250 and at 500 MS/s, prints each run's simulated time every 30 s while it runs, then the figures and its own wall time, and draws the transfer curve to build/transfer_tt.png; 12 to 14 minutes on 8 cores (720 s in signoff sim in the work tree, 2026-12-24 from 04:17 UTC, and 810 s on a fresh clone of 954276f from 06:15) |
 | `make layout` | draws the slice in Magic from layout/slice.tcl into build/layout/slice.gds, writes the schematic that LVS compares it with (cells/slice.sp without its wire-load estimates), and extracts the slice's capacitance into build/layout/slice_extracted.sp, the netlist that every bench simulates in all 31 positions (layout/reduce_extracted.py merges Magic's fingers and resistor bars back into the schematic's devices, drops shorted dummies and moves small couplings to ground) |
 | `make crossings` | runs the ladder, clock buffer, encoder, bias and slice benches at the crossed corners of crossings/latchtree_crossings.toml (ss cold, ff hot at 1.62 V, and each process with the other extreme of resistors and capacitors), outside CI; doc/crossings.rst records the results. It exits non-zero while a crossed run misses a row, as the ladder's power does at the two low-resistor crossings (signoff/pending, crossings) |
 | `make model-params` | runs the model bench at tt, ss and ff without mismatch and writes the model's parameter files tests/cases/model_params_*.txt, which the logic bench reads, and doc/trim_step.png; about 5 minutes |
