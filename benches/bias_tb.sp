@@ -2,8 +2,10 @@ bias_tb: start-up of the bias lines from a supply ramp, and the step response of
 
 * SUPPLY
 * The supply ramps in 1 us, slowly enough that a loop which can rest at zero current would stay
-* there, and the run then waits 4 us for the lines to settle.
-VSUPPLY supply 0 pwl(0 0 1u {vdd})
+* there, and the run then waits 4 us for the lines to settle. A second run ramps it in 10 ns,
+* about a step, for the time that RST_N must stay low after VDD is up.
+.param t_ramp = 1u
+VSUPPLY supply 0 pwl(0 0 {t_ramp} {vdd})
 VGROUND VSS 0 0
 
 XBIAS vbn vbs vcas supply VSS bias
@@ -55,5 +57,32 @@ end
 let loop_overshoot_pct = 100 * beyond / abs(step)
 echo loop_step_mv = $&step_mv
 echo loop_overshoot_pct = $&loop_overshoot_pct
+
+* POWER-UP SETTLING
+* From the end of a 10 ns supply ramp, the time until VBN, VBS and VCAS all stay within 1 % of
+* their values at 5.9 us; calibration before then trims against unsettled lines. Each line's
+* relative error is 1 at the start (the line at 0 V) and 0 at 5.9 us, so its last crossing of
+* 0.01 always exists, and a line still moving near 5.9 us reads late. The run stops before the
+* loop disturbance at 6 us.
+alterparam t_ramp = 10n
+reset
+tran 2n 5.95u
+meas tran vbn_final find v(vbn) at=5.9u
+meas tran vbs_final find v(vbs) at=5.9u
+meas tran vcas_final find v(vcas) at=5.9u
+let err_vbn = abs(v(vbn) / vbn_final - 1)
+let err_vbs = abs(v(vbs) / vbs_final - 1)
+let err_vcas = abs(v(vcas) / vcas_final - 1)
+meas tran t_vbn_in when err_vbn=0.01 cross=LAST
+meas tran t_vbs_in when err_vbs=0.01 cross=LAST
+meas tran t_vcas_in when err_vcas=0.01 cross=LAST
+let vbn_settle_ns = (t_vbn_in - 10n) * 1e9
+let vbs_settle_ns = (t_vbs_in - 10n) * 1e9
+let vcas_settle_ns = (t_vcas_in - 10n) * 1e9
+let power_up_settle_ns = max(max(vbn_settle_ns, vbs_settle_ns), vcas_settle_ns)
+echo vbn_settle_ns = $&vbn_settle_ns
+echo vbs_settle_ns = $&vbs_settle_ns
+echo vcas_settle_ns = $&vcas_settle_ns
+echo power_up_settle_ns = $&power_up_settle_ns
 .endc
 .end

@@ -71,7 +71,12 @@ Ports
    * - RST_N
      - in
      - digital, asynchronous
-     - low clears the trims and holds CAL; its release starts calibration
+     - low clears the trims and holds CAL; its release starts calibration. Hold it low for at
+       least 5 us (1250 CLK cycles at 250 MHz) after VDD is within 1.62 to 1.98 V: an earlier
+       release calibrates against unsettled bias lines and can leave every trim at its end
+       code. VBN, VBS and VCAS stay within 1 % of their final values from 1.45, 1.54 and
+       1.35 us after the end of a 10 ns supply ramp at tt, ss and ff, VCAS the last (bias
+       bench, schematic with estimated column loads, row power_up_settle)
    * - D[4:0]
      - out
      - digital

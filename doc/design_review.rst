@@ -6,7 +6,7 @@ is a failing case they worked through, with its severity, the fix that was taken
 architecture and the test or run that covers it. A second review of the plan added C1 to C3,
 the review of the first whole circuit added L1 to L8, a reading of the revised plan added
 F1 to F5, the review of the drawn slice added M1 to M6 and a reading of the new front end
-added N1 to N4. The front end that R2, L1, L4 and F2 were written against (sampling gates
+added N1 to N4, and a transistor run of power-up added P1. The front end that R2, L1, L4 and F2 were written against (sampling gates
 on CKS) was replaced after M1 by a static calibration mux and a cascoded preamplifier. The
 figures of each row are in the README's table of results, and a row that is not met is on
 signoff/pending with its figure and reason.
@@ -287,3 +287,9 @@ signoff/pending with its figure and reason.
      - A VBS line of its own for the StrongARM tails.
      - slice bench rows trim_step and trim_range at tt, ss and ff, and the crossings
        (doc/crossings.rst). The attempts on VBS are in doc/design_notes.rst.
+   * - P1
+     - RST_N released soon after power-up calibrates on unsettled VBS and VCAS; every trim
+       can end at its end code.
+     - high
+     - Datasheet: RST_N low 5 us after VDD is in range.
+     - bias bench row power_up_settle, 10 ns supply ramp.

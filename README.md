@@ -1,15 +1,17 @@
 # latchtree
 
 latchtree is a 5-bit, 250 MS/s flash ADC hard macro on SKY130. It digitizes a scaled core
-supply for a droop monitor, so a missing or non-monotonic code is a functional failure.
-At power-up a successive-approximation search trims the offset of each of its 31 StrongARM
-comparators, and then the macro converts. Each comparator sits behind a static calibration
-mux and a cascoded preamplifier, so nothing in front of the StrongARM switches while the
-macro converts. The thermometer code is turned into binary by a fat tree encoder: two-input
-gates form a one-out-of-32 code, and one NAND/NOR tree per bit forms the binary code, with
-the same gate depth from every comparator to every output bit
-("Fat Tree Encoder Design for Ultra-High Speed Flash A/D Converters", D. Lee, J. Yoo,
-K. Choi and J. Ghaznavi, Sections 2 and 3).
+supply for a droop monitor, so a missing or non-monotonic code is a functional failure. At
+power-up a successive-approximation search trims the offset of each of its 31 StrongARM
+comparators, and then the macro converts. RST_N must stay low for at least 5 us after VDD is
+within 1.62 to 1.98 V: an earlier release calibrates against unsettled bias lines and can
+leave every trim at its end code (doc/datasheet.rst, Ports). Each comparator sits behind a
+static calibration mux and a cascoded preamplifier, so nothing in front of the StrongARM
+switches while the macro converts. The thermometer code is turned into binary by a fat tree
+encoder: two-input gates form a one-out-of-32 code, and one NAND/NOR tree per bit forms the
+binary code, with the same gate depth from every comparator to every output bit ("Fat Tree
+Encoder Design for Ultra-High Speed Flash A/D Converters", D. Lee, J. Yoo, K. Choi and J.
+Ghaznavi, Sections 2 and 3).
 
 ```
  VREFH ─┬─ ladder (32 x res_high_po) ─┬─ VREFL          bias ──► VBN, VBS, VCAS to every slice
@@ -60,6 +62,7 @@ ss corner at 1.62 V. doc/datasheet.rst gives the macro's figures by corner.
 | kick (project) | 0.3 mV | 0.395 mV at ff | extracted slice | open |
 | preamp_gain, mux_spread (project) | 3 to 5, 100 ps | smallest 3.43, 135 ps at ss | extracted slice | gain met, spread open |
 | bias_startup, bias_loop_overshoot (project) | 2000 ns, 20 % | at most 1098 ns, 0 % | schematic | met |
+| power_up_settle (project) | 2500 ns | 1452 ns at tt, 1545 at ss, 1350 at ff | schematic | met (signoff sim of the bias bench at each corner, work tree of 2026-12-24 from 17:20 UTC) |
 | encoder_delay, clock_delay, ladder_power (project) | 1.0 ns, 0.55 ns, 0.3 mW | 0.79 ns, 0.48 ns, 0.2955 mW | schematic | met |
 | slice (signoff/slice.toml): DRC, LVS, extraction, planted LVS fault | | pass | layout | met |
 | slice area, VIN load (signoff/slice.toml) | 300 um2, 48 fF | 1049 um2, 135 to 137 fF | layout, extracted slice | open |
