@@ -62,7 +62,7 @@ ss corner at 1.62 V. doc/datasheet.rst gives the macro's figures by corner.
 | kick (project) | 0.3 mV | 0.395 mV at ff | extracted slice | open |
 | preamp_gain, mux_spread (project) | 3 to 5, 100 ps | smallest 3.43, 135 ps at ss | extracted slice | gain met, spread open |
 | bias_startup, bias_loop_overshoot (project) | 2000 ns, 20 % | at most 1098 ns, 0 % | schematic | met |
-| power_up_settle (project) | 2500 ns | 1452 ns at tt, 1545 at ss, 1350 at ff | schematic | met (signoff sim of the bias bench at each corner, work tree of 2026-12-24 from 17:20 UTC) |
+| power_up_settle (project) | 2500 ns | 1452 ns at tt, 1545 at ss, 1350 at ff | schematic | met (signoff sim of the bias bench at each corner, work tree of 2026-12-24 from 17:20 UTC; the clean-clone run of f84a000 printed the same) |
 | encoder_delay, clock_delay, ladder_power (project) | 1.0 ns, 0.55 ns, 0.3 mW | 0.79 ns, 0.48 ns, 0.2955 mW | schematic | met |
 | slice (signoff/slice.toml): DRC, LVS, extraction, planted LVS fault | | pass | layout | met |
 | slice area, VIN load (signoff/slice.toml) | 300 um2, 48 fF | 1049 um2, 135 to 137 fF | layout, extracted slice | open |
@@ -112,7 +112,10 @@ the regenerated model parameter files), exited 0 after 35.1 minutes and took 230
 CPU-minutes with the same figures: every bench took about 24 % more CPU than in the first
 run (the model bench 76.7 and the slice bench 68.2 CPU-minutes), so the 200 CPU-minute budget
 is missed on a host this slow, and signoff/pending lists it (ci_cpu). On 2 cores the third
-run's work needs about 115 minutes against CI's 120.
+run's work needs about 115 minutes against CI's 120. A fourth, of f84a000 (the bias bench's
+power-up run, row power_up_settle), exited 0 after 33.0 minutes, of which 1960 s in `signoff
+run`, and took 216.0 CPU-minutes (213.4 user, 2.6 system), with the same figures and the new
+row met; on 2 cores its CPU time alone is about 108 minutes against CI's 120.
 
 | Bench | Runs | Wall a run (s) | CPU, all runs (min) |
 |---|---|---|---|
