@@ -4,12 +4,12 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. Each finding below
 is a failing case they worked through, with its severity, the fix that was taken into the
 architecture and the test or run that covers it. A second review of the plan added C1 to C3,
-the review of the first whole circuit added L1 to L8, a reading of the revised plan added
-F1 to F5, the review of the drawn slice added M1 to M6 and a reading of the new front end
-added N1 to N4, and a transistor run of power-up added P1. The front end that R2, L1, L4 and F2 were written against (sampling gates
-on CKS) was replaced after M1 by a static calibration mux and a cascoded preamplifier. The
-figures of each row are in the README's table of results, and a row that is not met is on
-signoff/pending with its figure and reason.
+the review of the first whole circuit added L1 to L8, a reading of the revised plan added F1
+to F5, the review of the drawn slice added M1 to M6 and a reading of the new front end added
+N1 to N4, and a transistor run of power-up added P1. The front end that R2, L1, L4 and F2
+were written against (sampling gates on CKS) was replaced after M1 by a static calibration
+mux and a cascoded preamplifier. The figures of each row are in the README's table of
+results, and a row that is not met is on signoff/pending with its figure and reason.
 
 .. list-table::
    :header-rows: 1
